@@ -23,8 +23,10 @@ build/stim/eye_prbs7.sp: tools/prbs.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: build test
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 typical: build
 	mkdir -p build/typical doc/plots
