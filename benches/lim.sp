@@ -86,6 +86,25 @@ echo "vce_min_v = $&vce_low"
 echo "vce_max_v = $&vce_high"
 echo "tail_vds_min_v = $&tail_low"
 
+* input offset: the differential input that nulls the output
+dc vdp -0.02 0.02 0.0005
+let outd = v(outp)-v(outn)
+let index = 0
+let los = 1
+while index < 80
+  let next = index+1
+  if outd[index]*outd[next] <= 0
+    let los = -1000*(v(inps)[index]-v(inns)[index]-outd[index]*(v(inps)[next]-v(inns)[next]-v(inps)[index]+v(inns)[index])/(outd[next]-outd[index]))
+    break
+  end
+  let index = index+1
+end
+if index = 80
+  echo "error: the limiter output does not cross zero within 20 mV"
+  quit 1
+end
+echo "lim_offset_mv = $&los"
+
 * 20 mV pp differential at 625 MHz
 tran 5p 10n 0
 let out = v(outp)-v(outn)
