@@ -25,12 +25,19 @@ set num_threads=1
 optran 1 1 1 0 10u 0
 foreach light 5u 20u 60u
   alter iin dc = $light
-  op
-  if length(xrx.vdata) = 0
+  set before = $curplot
+  ac dec 40 1e3 1e10
+  strcmp same $curplot $before
+  set solved = 0
+  if $same <> 0
+    if length(xrx.vdata) = 281
+      set solved = 1
+    end
+  end
+  if $solved = 0
     echo "error: no operating point for $light"
     quit 1
   end
-  ac dec 40 1e3 1e10
   let zt100 = -1
   let zmid = -1
   let fhigh = -1

@@ -27,8 +27,16 @@ XRT RT 0 0 rppd w=1u l=11.7u
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
+set before = $curplot
 op
-if length(xrx.vdata) = 0
+strcmp same $curplot $before
+set solved = 0
+if $same <> 0
+  if length(xrx.vdata) = 1
+    set solved = 1
+  end
+end
+if $solved = 0
   echo "error: no operating point for 20 uA"
   quit 1
 end

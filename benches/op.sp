@@ -45,8 +45,16 @@ foreach mode 0 1
   if $mode = 1
     alter vbst dc = $&logic_high
   end
+  set before = $curplot
   dc iin 0 60u 5u
-  if length(vbn) < 13
+  strcmp same $curplot $before
+  set solved = 0
+  if $same <> 0
+    if length(vbn) > 12
+      set solved = 1
+    end
+  end
+  if $solved = 0
     echo "error: the sweep in mode $mode did not converge"
     quit 1
   end

@@ -39,8 +39,16 @@ set num_threads=1
 optran 1 1 1 0 10u 0
 
 * light ramps from darkness to 200 uA, each point starting from the last
+set before = $curplot
 dc iin 0 200u 10u
-if length(vbn) < 21
+strcmp same $curplot $before
+set solved = 0
+if $same <> 0
+  if length(vbn) > 20
+    set solved = 1
+  end
+end
+if $solved = 0
   echo "error: the sweep did not converge"
   quit 1
 end

@@ -46,17 +46,29 @@ foreach mode 1 0
     alter iin acmag = 0
     alter vprobe acmag = 1
     alter iprobe acmag = 0
-    op
-    if length(vdata) = 0
-      echo "error: no operating point for $light"
+    set before = $curplot
+    ac dec 40 1e3 1e9
+    strcmp same $curplot $before
+    set solved = 0
+    if $same <> 0
+      if length(inji) = 241
+        set solved = 1
+      end
+    end
+    if $solved = 0
+      echo "error: no operating point for $light in mode $mode"
       quit 1
     end
-    ac dec 40 1e3 1e9
     let tv = -v(inji)/v(injc)
     set vplot = $curplot
     alter vprobe acmag = 0
     alter iprobe acmag = 1
     ac dec 40 1e3 1e9
+    strcmp same $curplot $vplot
+    if $same = 0
+      echo "error: no operating point for $light in mode $mode"
+      quit 1
+    end
     let ia = -i(vprobe)
     let ib = 1+i(vprobe)
     let tvv = {$vplot}.tv
@@ -81,12 +93,19 @@ foreach light 5u 20u 60u
   alter iin dc = $light
   alter iin acmag = 1
   alter iprobe acmag = 0
-  op
-  if length(vdata) = 0
+  set before = $curplot
+  ac dec 40 1e6 2e10
+  strcmp same $curplot $before
+  set solved = 0
+  if $same <> 0
+    if length(vdata) > 100
+      set solved = 1
+    end
+  end
+  if $solved = 0
     echo "error: no operating point for $light"
     quit 1
   end
-  ac dec 40 1e6 2e10
   let zs = db(abs(v(vdata)))
   let zsref = -1
   let zspk = -1
@@ -97,7 +116,13 @@ foreach light 5u 20u 60u
   echo "tia_peaking_db = $&pks"
   alter iin acmag = 0
   alter iprobe acmag = 1
+  set before = $curplot
   ac dec 40 1e6 2e10
+  strcmp same $curplot $before
+  if $same = 0
+    echo "error: no operating point for $light"
+    quit 1
+  end
   let zd = db(abs(v(xcore.vdummy)))
   let zdref = -1
   let zdpk = -1
