@@ -21,9 +21,10 @@ VCLK CLKS 0 pulse(0 {vddd} 2n 100p 100p 3.9n 8n)
 RCLK CLKS CLK 50
 
 * light: 60 uA in power-down and wake, 200 uA overload while on, darkness,
-* 200 uA again in power-down and through the second wake; it starts dark because
-* the operating point with light in power-down does not converge at every corner
-IIN 0 IN pwl(0 0 20n 60u 3.2u 60u 3.201u 200u 3.5u 200u 3.501u 0 3.9u 0 3.901u 200u 4.9u 200u)
+* 200 uA again in power-down and through the second wake. The run starts at
+* 20 uA because that power-down operating point converges at every corner,
+* while the dark one fails at ss_hot and the one at 60 uA fails at ss_hot too.
+IIN 0 IN pwl(0 20u 20n 60u 3.2u 60u 3.201u 200u 3.5u 200u 3.501u 0 3.9u 0 3.901u 200u 4.9u 200u)
 
 .control
 set num_threads=1
