@@ -123,18 +123,51 @@ Open
 ----
 
 Operating points at the hot corners
-   With the aids above, ``signoff run`` on 2026-12-19 still found no operating
-   point for part of the runs at ss_hot and ff_hot: 42 of the 200 offset runs, the
-   ac run at 20 uA and one stability run. Which case fails moves when a starting
-   guess or a shunt changes, so the failures are numerical rather than a missing
-   solution; the failing cases tried by hand each converged with another guess or
-   shunt. The rows stay pending
-   until one scheme converges everywhere.
+   A single operating-point solve (Newton, then gmin and source stepping) fails
+   on a share of the runs at 125 C, and which runs fail moves with any change of
+   starting guess, node shunt or gmin step factor. Scratch runs on 2026-12-20 at
+   ss_hot and ff_hot narrowed the cause. With the limiter left out, or with the
+   integrator's mirror held out of weak inversion in narrow mode (1 um by 10 um
+   devices instead of 75 um by 1.5 um), every narrow-mode solve tried
+   converged. With exact starting guesses for every node, taken from a converged
+   sweep, some fresh solves still failed, so the starting point alone does not
+   decide it. The failures are numerical: every failing case has a solution that
+   a sweep reaches.
+
+   A DC sweep reaches the light-level and temperature points that a fresh solve
+   misses, because each point starts from the last. A fresh solve converges on
+   every sample at -40 C. The offset bench therefore sweeps the temperature from
+   near -40 C up to the corner's in 5 C steps, with up to 400 iterations a step.
+   A ramp of VDDA from zero was tried first and failed on 13 of 40 samples at
+   ss_hot; 10 C temperature steps failed on 1 of 40 at ff_hot. The limiter offset
+   search needed a second fresh solve at full light and failed with it, so the
+   limiter's own offset is printed by the limiter bench instead.
+
+   An AC or noise analysis in ngspice always starts its operating point from
+   scratch, so the ac and stability benches cannot use a sweep, and ngspice's
+   transient fallback ends in a state that is not a DC solution in narrow mode,
+   where the loop settles over tens of microseconds. Those benches keep the single
+   solve, and the runs that fail at the hot corners stay pending. The stress run
+   starts at 20 uA of light in power-down, because that operating point converges
+   at every corner while the dark one and the one at 60 uA fail at ss_hot.
 
 Offset step at ss_hot
    The charge return leaves 2.11 mV between READY and 5 us at ss_hot
    (``signoff run``, 2026-12-19), against 2 mV. The rest of the step is the slow
    part of the mirror's settling, which the instant charge return cannot follow.
+
+   A fifth remedy was drawn on a scratch copy on 2026-12-20 and not adopted yet.
+   A long narrow mirror (6 um by 14 um) stays on, and the 75 um boost mirror joins
+   it through drain switches on BOOSTB only in boost. At 0.18 uA the narrow mirror
+   has the same Vsg as the boost mirror at 25 uA, so the shared gate does not move
+   when boost ends, and the mirror leaves weak inversion. The stability bench
+   gave 80 to 86 degrees in narrow mode and 65 to 78 degrees in boost at every
+   corner, and the narrow-mode systematic offset fell from +0.22 to -0.05 mV. Its
+   review, on a behavioural stand-in for the TIAs, found the charge return of the
+   wrong polarity (about 20 fF from BOOSTB is needed, not 96 fF from BOOST), an
+   offset at READY of about 2 mV per nanosecond of skew between BOOST and BOOSTB,
+   and a mirror length beyond the 10 um that the model card covers. Single
+   operating-point solves still failed on some hot-corner runs with it.
 
 Device stress in the stress run
    The stress bench (``.ci/run``, 2026-12-19) found 2.09 to 2.32 V across the
