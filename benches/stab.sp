@@ -87,50 +87,53 @@ foreach mode 1 0
 end
 
 * closed-loop peaking of the signal TIA at IN and of the dummy at INJ, narrow mode
+* The peak is taken over the samples from the 100 MHz reference on, so it is never
+* below the reference and a flat response reads exactly 0 dB.
 alter vbst dc = 0
 alter vprobe acmag = 0
 foreach light 5u 20u 60u
   alter iin dc = $light
-  alter iin acmag = 1
-  alter iprobe acmag = 0
-  set before = $curplot
-  ac dec 40 1e6 2e10
-  strcmp same $curplot $before
-  set solved = 0
-  if $same <> 0
-    if length(vdata) > 100
-      set solved = 1
+  foreach side 0 1
+    if $side = 0
+      alter iin acmag = 1
+      alter iprobe acmag = 0
+    else
+      alter iin acmag = 0
+      alter iprobe acmag = 1
     end
+    set before = $curplot
+    ac dec 40 1e6 2e10
+    strcmp same $curplot $before
+    set solved = 0
+    if $same <> 0
+      if length(vdata) > 100
+        set solved = 1
+      end
+    end
+    if $solved = 0
+      echo "error: no operating point for $light"
+      quit 1
+    end
+    if $side = 0
+      let response = db(abs(v(vdata)))
+    else
+      let response = db(abs(v(xcore.vdummy)))
+    end
+    let freq = real(frequency)
+    let first = 0
+    while freq[first] < 99.9e6
+      let first = first+1
+    end
+    let last = length(response)-1
+    let band = response[first,last]
+    let peaking = vecmax(band)-response[first]
+    if $side = 0
+      echo "signal light $light"
+    else
+      echo "dummy light $light"
+    end
+    echo "tia_peaking_db = $&peaking"
   end
-  if $solved = 0
-    echo "error: no operating point for $light"
-    quit 1
-  end
-  let zs = db(abs(v(vdata)))
-  let zsref = -1
-  let zspk = -1
-  meas ac zsref find zs at=100e6
-  meas ac zspk max zs from=100e6 to=2e10
-  let pks = zspk-zsref
-  echo "signal light $light"
-  echo "tia_peaking_db = $&pks"
-  alter iin acmag = 0
-  alter iprobe acmag = 1
-  set before = $curplot
-  ac dec 40 1e6 2e10
-  strcmp same $curplot $before
-  if $same = 0
-    echo "error: no operating point for $light"
-    quit 1
-  end
-  let zd = db(abs(v(xcore.vdummy)))
-  let zdref = -1
-  let zdpk = -1
-  meas ac zdref find zd at=100e6
-  meas ac zdpk max zd from=100e6 to=2e10
-  let pkd = zdpk-zdref
-  echo "dummy light $light"
-  echo "tia_peaking_db = $&pkd"
 end
 .endc
 .end

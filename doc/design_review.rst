@@ -25,8 +25,9 @@ still open are listed in ``signoff/pending``. Results are on the schematic.
        limiter is directly coupled with no follower. Follower collectors drop
        through a diode and a resistor.
      - stress bench at every corner, op deck. Op deck: every npn at or below 1.27 V
-       at all corners (``signoff sim ... op``, 2026-12-19). Stress bench: 2.09 to
-       2.32 V in the signal TIA's cascode during the run (``.ci/run``), open.
+       at all corners (``signoff sim ... op``, 2026-12-19). Stress bench: 1.97 to
+       2.32 V in the signal TIA's cascode during the run (``.ci/run``,
+       2026-12-20), open.
    * - DR2
      - The follower output sits at 0.84 V at ss_cold and 60 uA, too low for an npn
        pair over an NMOS tail.
@@ -41,8 +42,8 @@ still open are listed in ``signoff/pending``. Results are on the schematic.
      - offset row fails
      - 128 separate unit cells a side in ``integ_in`` behind 10 kOhm series
        resistors, self-heating off. The limiter's first pair uses 16 a side.
-     - offset row and pair deck. Offset within -1.33 to 2.03 mV where the
-       operating points converge (``.ci/run``, 2026-12-19). Pair deck: sigma of
+     - offset row and pair deck. Offset within -1.02 to 1.83 mV at all five
+       corners, 200 of 200 runs (``.ci/run``, 2026-12-20). Pair deck: sigma of
        3.2, 0.94 and 0.34 mV for 1, 16 and 128 cells over 40 samples at tt
        (``signoff sim ... pair --samples 20`` with two seeds).
    * - DR4
@@ -59,8 +60,8 @@ still open are listed in ``signoff/pending``. Results are on the schematic.
      - f_low row fails
      - The injection transconductance is set by a 6 kOhm rppd, and its ratio to
        the 3.1 kOhm feedback resistor cancels the resistor corner.
-     - ac and stab benches at 5, 20 and 60 uA. f_low 23 to 64 kHz where measured;
-       the ss_hot run at 20 uA has no operating point yet (pending).
+     - ac and stab benches at 5, 20 and 60 uA. f_low 18.8 to 64.4 kHz where
+       measured; the ss_hot run at 20 uA has no operating point yet (pending).
    * - DR6
      - The limiter loses 3.2 dB a stage at ff_hot and no longer limits from
        26 mV pp.
@@ -71,7 +72,8 @@ still open are listed in ``signoff/pending``. Results are on the schematic.
      - A 1.5 MHz boost floor leaves 1.5 to 2 mV of offset when boost ends.
      - wake margin gone
      - Boost crossover at least 2 MHz everywhere.
-     - wake and stab benches: boost crossover 3.4 to 8.9 MHz where measured, offset
+     - wake and stab benches: boost crossover 2.1 to 8.9 MHz (``.ci/run``,
+       2026-12-20), offset
        error at the end of boost 0.5 to 2.6 mV against 5 us. wake_offset is 2.11 mV at ss_hot
        (pending); the narrowing step itself is the cause, see the design notes.
    * - DR8

@@ -55,9 +55,10 @@ collector, one Vbe above the follower that feeds the feedback resistor.
 
 Every figure below comes from the schematic (transistor level with estimated wire
 loads); the core is not drawn yet. Unless a row says otherwise, the figures come from
-`signoff run signoff/cadlightfront.toml` as `.ci/run` ran it on a clean clone on 2026-12-19, over the five corners of the
-specification (tt, ss_cold, ss_hot, ff_cold, ff_hot). Rows that are not met, or not
-measured at every corner, are listed in `signoff/pending` with the reason.
+`signoff run signoff/cadlightfront.toml` as `.ci/run` ran it on a clean clone on
+2026-12-20, over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold,
+ff_hot). Rows that are not met, or not measured at every corner, are listed in
+`signoff/pending` with the reason.
 
 | row | limit | result | state |
 |---|---|---|---|
@@ -68,23 +69,29 @@ measured at every corner, are listed in `signoff/pending` with the reason.
 | ipd, power-down current at 125 C | at most 10 uA | 0.08 to 0.77 uA | met |
 | wake_time, EN to READY | at most 1000 ns | 774.6 to 774.8 ns | met |
 | wake_offset, offset at READY against 5 us | at most 2 mV | 0.04 to 2.11 mV, 2.11 mV at ss_hot | pending |
+| offset, mean and three sigma over 20 samples, 5 and 50 uA | within 2 mV | -1.02 to 1.83 mV, 1.83 mV at ff_hot and 50 uA | met, under the 1.6 mV aim only at tt and the cold corners |
 | zt, transimpedance at 100 MHz | at least 2 kOhm | 2.59 to 3.19 kOhm where measured | pending: core not drawn, no operating point at ss_hot and 20 uA |
 | bw, TIA bandwidth | at least 0.9 GHz | 1.59 to 2.56 GHz where measured | pending: as zt |
-| f_low, loop low cut-off | at most 100 kHz | 23 to 64 kHz where measured | pending: no operating point at ss_hot and 20 uA |
-| offset, mean and three sigma over 20 samples, 5 and 50 uA | within 2 mV | -1.33 to 2.03 mV, with 9 or 10 of 20 samples converging at ss_hot and ff_hot | pending: just over at ss_hot, operating points missing at the hot corners |
+| f_low, loop low cut-off | at most 100 kHz | 18.8 to 64.4 kHz where measured | pending: no operating point at ss_hot and 20 uA |
 | tia_peaking, both TIAs | at most 1 dB | at most 0.01 dB where measured | pending: no operating point at ss_hot |
-| loop_pm, boost and narrow | at least 60 degrees | 66 to 89 degrees where measured | pending: no operating point at ss_hot |
-| vce, highest npn Vce through the stress run | at most 1.5 V | 2.09 to 2.32 V, in the signal TIA's cascode | pending, missed |
-| lv_mos, highest thin-oxide MOS voltage | at most 1.3 V | 1.40 to 1.51 V, in the clock input cells | pending, missed |
-| overload (project row), npn Vce at DC up to 200 uA | at most 1.5 V | 1.02 to 1.47 V (`signoff sim ... overload`) | met |
-| noise (stretch), input-referred over 1 GHz | at most 200 nA | 107 nA at tt (`signoff sim ... noise --corner tt`) | met |
+| loop_pm, boost and narrow | at least 60 degrees | 66.0 to 88.6 degrees where measured | pending: no operating point at ss_hot |
+| vce, highest npn Vce through the stress run | at most 1.5 V | 1.97 to 2.32 V, in the signal TIA's cascode | pending, missed |
+| lv_mos, highest thin-oxide MOS voltage | at most 1.3 V | 1.35 to 1.51 V, in the clock input cells | pending, missed |
+| overload (project row), npn Vce at DC up to 200 uA | at most 1.5 V | 1.02 to 1.47 V | met |
+| noise (stretch), input-referred over 1 GHz | at most 200 nA | 107 nA at tt | met |
 
 The limiter output eye at tt is plotted in `doc/plots/eye_tt.png`, drawn by
-`python3 tools/eye.py --plot` from the eye bench of that run.
+`python3 tools/eye.py --plot` from the eye bench of a clean-clone run on 2026-12-19.
 
-The offset loop crosses over at 3.4 to 8.9 MHz in boost and 30 to 70 kHz in narrow mode
-over 5, 20 and 60 uA at tt, ss_cold, ff_cold and ff_hot (4.4 to 5.6 MHz and 36 to 47 kHz
-at tt), from the stab bench of that run.
+The offset loop crosses over at 2.1 to 8.9 MHz in boost and 30 to 70 kHz in narrow
+mode over 5, 20 and 60 uA (4.4 to 5.6 MHz and 36 to 47 kHz at tt), from the stab bench
+of that run; at ss_hot only boost mode was measured. The offset bench reaches each
+corner's operating point by sweeping the temperature up from -40 C, because single
+solves fail at 125 C on part of the mismatch samples; the ac and stab benches cannot
+use such a sweep, and their runs at ss_hot stay pending.
+
+The core has its own configuration, `signoff/core.toml`, with the core's locked limits.
+Until the core is drawn it has no layout, and its rows are pending.
 
 ## Use
 
@@ -113,7 +120,7 @@ Measured on 2026-12-19 on this machine (8 cores), one ngspice thread per run, in
 |---|---|---|
 | ac | 5 | 1.5 min |
 | stab | 5 | 2.5 min |
-| offset | 200 | 0.5 to 3 min |
+| offset | 200 | about 30 s (2026-12-20) |
 | noise | 1 | 15 s |
 | wake | 5 | 8.5 min |
 | eye | 5 | 8 min |
@@ -121,9 +128,11 @@ Measured on 2026-12-19 on this machine (8 cores), one ngspice thread per run, in
 | stress | 5 | about 22 min |
 | overload | 5 | 20 s |
 
-`.ci/run` took 41 minutes on a clean clone (39.5 minutes in the spec check); the transient benches are over the plan's budget because every one of the 256
-integrator input devices is simulated (about half of each device evaluation), and the
-stress bench sets the length of CI.
+`.ci/run` took 32.8 minutes and 227 core-minutes on a clean clone on 2026-12-20 (32.2
+minutes in the spec check), measured with `time bash .ci/run`. The transient benches
+are over the plan's budget because every one of the 256 integrator input devices is
+simulated (about half of each device evaluation), and the stress bench sets the length
+of CI.
 
 ## Documents
 
