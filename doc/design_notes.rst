@@ -78,8 +78,8 @@ Transient runs of fifteen minutes
 Peaking read below zero
    The stability bench took the reference with an interpolating ``meas find`` at
    100 MHz and the peak with ``meas max`` over the samples above it, so a response
-   that only falls read -2e-5 to -9e-5 dB (``.ci/run``, 2026-12-20), which the
-   specification's lone maximum cannot accept, and a failed measure left both
+   that only falls read -2e-5 to -9e-5 dB (``.ci/run``, 2026-12-20), which signoff
+   fails against a lone maximum, and a failed measure left both
    sentinels at -1 and read 0 dB. Both now come from the same samples, the
    reference being the first at or above 99.9 MHz, so the figure is never below
    zero and a failed analysis stops the deck.
