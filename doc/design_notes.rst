@@ -175,8 +175,13 @@ Offset step at ss_hot
    review, on a behavioural stand-in for the TIAs, found the charge return of the
    wrong polarity (about 20 fF from BOOSTB is needed, not 96 fF from BOOST), an
    offset at READY of about 2 mV per nanosecond of skew between BOOST and BOOSTB,
-   and a mirror length beyond the 10 um that the model card covers. Single
-   operating-point solves still failed on some hot-corner runs with it.
+   and a mirror length beyond the 10 um that the model card covers. It found no
+   fault in the levels (the gate moves by at most 21 mV between modes and CP not
+   at all), the narrow-mode margin (72 to 78 degrees with the narrow mirror's pole
+   near 150 to 190 kHz) or the leakage of the off switches (under 1 uV of offset at
+   125 C), and put the integrator's own offset at about 1.6 mV (mean plus three
+   sigma) at ff_hot and 50 uA, mostly from the pair. Single operating-point solves
+   still failed on some hot-corner runs with it.
 
 Device stress in the stress run
    The stress bench (``.ci/run``, 2026-12-19) found 2.09 to 2.32 V across the
