@@ -90,7 +90,6 @@ echo "tail_vds_min_v = $&tail_low"
 dc vdp -0.02 0.02 0.0005
 let outd = v(outp)-v(outn)
 let index = 0
-let los = 1
 while index < 80
   let next = index+1
   if outd[index]*outd[next] <= 0
