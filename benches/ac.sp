@@ -23,6 +23,10 @@ IIN 0 IN dc 20u ac 1
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
+* 150 Newton iterations a gmin step: of the settings tried, the one with which every
+* operating point of this deck solved at all five corners (Design notes,
+* operating points at the hot corners); a fresh solve at 125 C stays fragile
+option itl2=150
 foreach light 5u 20u 60u
   alter iin dc = $light
   set before = $curplot

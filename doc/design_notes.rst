@@ -160,6 +160,50 @@ Operating points at the hot corners
    starts at 20 uA of light in power-down, because that operating point converges
    at every corner while the dark one and the one at 60 uA fail at ss_hot.
 
+   Later scratch runs on 2026-12-20 found a cause inside the transistor
+   model's solve. One npn13G2 of the kit, its base at 0.7 V or 0.5 V and its
+   collector at 1 V from ideal sources, has no Newton solution with the ff_hot
+   corner's models from ngspice's starting junction guess at 118 C and above,
+   whatever the iteration limit (100 to 5000) or gmin (1e-12 to 1e-9): its
+   terminal currents alternate between two values. It solves at 116 C and below,
+   and a temperature sweep up to 125 C gives smooth currents. A scratch copy of
+   the model card with any one of rci, hrcf, xis or xii set to zero solves at
+   125 C; the kit's card is used as it is. In the receiver, Newton from ngspice's
+   starting guess fails at every corner, tt included, and gmin stepping carries
+   the solve; at 125 C its outcome moves with every setting. Three kinds of
+   attempt were recorded on the ac and stability decks at ss_hot and ff_hot,
+   counting the distinct operating points that failed (3 light levels in the
+   ac deck, 3 light levels in each of two modes in the stability deck):
+
+   - solver settings: 13 settings of the Newton iteration limit per gmin step (100
+     to 400) and the gmin step factor (3 to 30) on both decks, and 13 more (limits
+     of 70 to 350, factors up to 100) on the stability deck alone. No setting
+     solved all six narrow-mode points of the stability deck at both hot corners;
+     each left one to four of them unsolved. Limits of 120 to 150 per step with
+     the default factor solved all six points of the ac deck at both hot corners.
+     KLU, a larger gmin and no node shunt were tried only on one point with exact
+     starting values (below) and did not solve it;
+   - exact starting values: every node of the deck (739 in the ac deck) set from
+     a converged temperature sweep at the same light level and mode. Newton alone did not converge, with every
+     node voltage unchanged between the last two iterations to the six digits
+     printed. With gmin stepping the six narrow-mode points at ff_hot failed and
+     the other twelve solved;
+   - ngspice's transient operating point, with steps of 10 to 100 ns, with and
+     without supply ramps of 2 and 10 us: every run stopped with a time step too
+     small.
+
+   With the circuit as it stands, every point that failed was in narrow mode. The
+   switched-mirror narrowing (fifth remedy below) was also run through both decks
+   at all five corners with the default limit: it left points without an
+   operating point at ss_cold, ff_cold and ss_hot, one of them in boost mode, so
+   it is not the cure for this. The ac deck now sets 150
+   iterations per gmin step, with which all fifteen of its points solved at the
+   five corners (``signoff sim signoff/cadlightfront.toml ac``, 2026-12-20). The
+   stability deck keeps the default, with which its narrow-mode point at 5 uA and
+   ss_hot fails, so tia_peaking and loop_pm are not measured at ss_hot. Neither
+   setting is a scheme that a designer can rely on: the outcome of a fresh solve
+   at 125 C moves with the setting and with every change of the netlist.
+
 Offset step at ss_hot
    The charge return leaves 2.11 mV between READY and 5 us at ss_hot
    (``signoff run``, 2026-12-19), against 2 mV. The rest of the step is the slow

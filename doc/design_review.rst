@@ -60,8 +60,8 @@ still open are listed in ``signoff/pending``. Results are on the schematic.
      - f_low row fails
      - The injection transconductance is set by a 6 kOhm rppd, and its ratio to
        the 3.1 kOhm feedback resistor cancels the resistor corner.
-     - ac and stab benches at 5, 20 and 60 uA. f_low 18.8 to 64.4 kHz where
-       measured; the ss_hot run at 20 uA has no operating point yet (pending).
+     - ac and stab benches at 5, 20 and 60 uA. f_low 18.8 to 64.4 kHz at the five
+       corners (``.ci/run``, 2026-12-20), met.
    * - DR6
      - The limiter loses 3.2 dB a stage at ff_hot and no longer limits from
        26 mV pp.
@@ -86,8 +86,8 @@ still open are listed in ``signoff/pending``. Results are on the schematic.
      - Corner shifts leave the TIA at 0.96 to 1.02 GHz at ss_hot.
      - bw margin gone
      - TIA aims at 1.0 GHz at ss_hot on the schematic with wire loads.
-     - ac bench: 1.59 GHz at ss_cold, 1.65 GHz at ss_hot where measured, on the
-       schematic with wire loads.
+     - ac bench: 1.59 GHz at ss_cold, 1.60 GHz at ss_hot, on the schematic with
+       wire loads (``.ci/run``, 2026-12-20).
    * - DR10
      - VBN charges slowly while the header is already open, so pairs see Vce near
        2.4 V.

@@ -70,9 +70,9 @@ ff_hot). Rows that are not met, or not measured at every corner, are listed in
 | wake_time, EN to READY | at most 1000 ns | 774.6 to 774.8 ns | met |
 | wake_offset, offset at READY against 5 us | at most 2 mV | 0.04 to 2.11 mV, 2.11 mV at ss_hot | pending |
 | offset, mean and three sigma over 20 samples, 5 and 50 uA | within 2 mV | -1.02 to 1.83 mV, 1.83 mV at ff_hot and 50 uA | met, under the 1.6 mV aim only at tt and the cold corners |
-| zt, transimpedance at 100 MHz | at least 2 kOhm | 2.59 to 3.19 kOhm where measured | pending: core not drawn, no operating point at ss_hot and 20 uA |
-| bw, TIA bandwidth | at least 0.9 GHz | 1.59 to 2.56 GHz where measured | pending: as zt |
-| f_low, loop low cut-off | at most 100 kHz | 18.8 to 64.4 kHz where measured | pending: no operating point at ss_hot and 20 uA |
+| zt, transimpedance at 100 MHz | at least 2 kOhm | 2.59 to 3.19 kOhm, 2.59 kOhm at ff_hot | pending: held on the extracted core, not drawn yet |
+| bw, TIA bandwidth | at least 0.9 GHz | 1.59 to 2.56 GHz, 1.59 GHz at ss_cold | pending: as zt |
+| f_low, loop low cut-off | at most 100 kHz | 18.8 to 64.4 kHz, 64.4 kHz at ff_cold | met |
 | tia_peaking, both TIAs | at most 1 dB | at most 0.01 dB where measured | pending: no operating point at ss_hot |
 | loop_pm, boost and narrow | at least 60 degrees | 66.0 to 88.6 degrees where measured | pending: no operating point at ss_hot |
 | vce, highest npn Vce through the stress run | at most 1.5 V | 1.97 to 2.32 V, in the signal TIA's cascode | pending, missed |
@@ -87,8 +87,11 @@ The offset loop crosses over at 2.1 to 8.9 MHz in boost and 30 to 70 kHz in narr
 mode over 5, 20 and 60 uA (4.4 to 5.6 MHz and 36 to 47 kHz at tt), from the stab bench
 of that run; at ss_hot only boost mode was measured. The offset bench reaches each
 corner's operating point by sweeping the temperature up from -40 C, because single
-solves fail at 125 C on part of the mismatch samples; the ac and stab benches cannot
-use such a sweep, and their runs at ss_hot stay pending.
+solves fail at 125 C on part of the mismatch samples. The ac and stab benches cannot
+use such a sweep, because ngspice solves the operating point of an AC analysis from
+scratch: the ac bench solves every point at the five corners with a setting found by
+trial, and the stab bench has no operating point at ss_hot in narrow mode at 5 uA
+(`doc/design_notes.rst`, operating points at the hot corners).
 
 The core has its own configuration, `signoff/core.toml`, with the core's locked limits.
 Until the core is drawn it has no layout, and its rows are pending.
