@@ -35,6 +35,11 @@ IIN 0 IN dc 20u ac 0
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
+* gmin stepping that starts at 1e-7 S a node, with up to 200 Newton iterations a
+* step: of the settings tried, the one with which every operating point of this deck
+* solved at all five corners (Design notes, operating points at the hot corners); a
+* fresh solve at 125 C stays fragile
+option itl2=200 gminfactor=1e5
 
 * loop gain, boost then narrow
 foreach mode 1 0

@@ -196,13 +196,21 @@ Operating points at the hot corners
    switched-mirror narrowing (fifth remedy below) was also run through both decks
    at all five corners with the default limit: it left points without an
    operating point at ss_cold, ff_cold and ss_hot, one of them in boost mode, so
-   it is not the cure for this. The ac deck now sets 150
-   iterations per gmin step, with which all fifteen of its points solved at the
-   five corners (``signoff sim signoff/cadlightfront.toml ac``, 2026-12-20). The
-   stability deck keeps the default, with which its narrow-mode point at 5 uA and
-   ss_hot fails, so tia_peaking and loop_pm are not measured at ss_hot. Neither
-   setting is a scheme that a designer can rely on: the outcome of a fresh solve
-   at 125 C moves with the setting and with every change of the netlist.
+   it is not the cure for this.
+
+   The single device above solves from the same starting guess once a node
+   conductance of 1e-12 S is present (gmin stepping that starts at its end
+   point), so nine more settings started gmin stepping at 1e-6 to 1e-12 S a node
+   (step factors 1e4 to 1e10) instead of 1e-3 S. These too left narrow-mode
+   points unsolved with most limits, but one, 200 iterations a step from 1e-7 S,
+   solved all thirty points of the stability deck at the five corners. The ac
+   deck now sets 150 iterations a gmin step and the stability deck 200 from
+   1e-7 S; with them every point solved at every corner
+   (``signoff sim signoff/cadlightfront.toml ac`` and ``... stab``, 2026-12-20).
+   Neither setting is a scheme that a designer can rely on: they were found by
+   trial on this netlist, and the outcome of a fresh solve at 125 C moves with
+   the setting and with any change of the netlist, so the next change to the
+   circuit has to be checked against both decks at the hot corners again.
 
 Offset step at ss_hot
    The charge return leaves 2.11 mV between READY and 5 us at ss_hot

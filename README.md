@@ -73,8 +73,8 @@ ff_hot). Rows that are not met, or not measured at every corner, are listed in
 | zt, transimpedance at 100 MHz | at least 2 kOhm | 2.59 to 3.19 kOhm, 2.59 kOhm at ff_hot | pending: held on the extracted core, not drawn yet |
 | bw, TIA bandwidth | at least 0.9 GHz | 1.59 to 2.56 GHz, 1.59 GHz at ss_cold | pending: as zt |
 | f_low, loop low cut-off | at most 100 kHz | 18.8 to 64.4 kHz, 64.4 kHz at ff_cold | met |
-| tia_peaking, both TIAs | at most 1 dB | at most 0.01 dB where measured | pending: no operating point at ss_hot |
-| loop_pm, boost and narrow | at least 60 degrees | 66.0 to 88.6 degrees where measured | pending: no operating point at ss_hot |
+| tia_peaking, both TIAs | at most 1 dB | 0 to 0.010 dB, 0.010 dB at ff_cold | met |
+| loop_pm, boost and narrow | at least 60 degrees | 66.0 to 89.0 degrees, 66.0 degrees at ff_cold | met |
 | vce, highest npn Vce through the stress run | at most 1.5 V | 1.97 to 2.32 V, in the signal TIA's cascode | pending, missed |
 | lv_mos, highest thin-oxide MOS voltage | at most 1.3 V | 1.35 to 1.51 V, in the clock input cells | pending, missed |
 | overload (project row), npn Vce at DC up to 200 uA | at most 1.5 V | 1.02 to 1.47 V | met |
@@ -89,8 +89,8 @@ of that run; at ss_hot only boost mode was measured. The offset bench reaches ea
 corner's operating point by sweeping the temperature up from -40 C, because single
 solves fail at 125 C on part of the mismatch samples. The ac and stab benches cannot
 use such a sweep, because ngspice solves the operating point of an AC analysis from
-scratch: the ac bench solves every point at the five corners with a setting found by
-trial, and the stab bench has no operating point at ss_hot in narrow mode at 5 uA
+scratch: the ac and stab benches solve every point at the five corners with solver
+settings found by trial on this netlist, which a change of the circuit can undo
 (`doc/design_notes.rst`, operating points at the hot corners).
 
 The core has its own configuration, `signoff/core.toml`, with the core's locked limits.
