@@ -131,13 +131,11 @@ Measured on this machine (8 cores) on 2026-12-19 unless a row gives another date
 | stress | 5 | 17 min (2026-12-20) |
 | overload | 5 | 20 s |
 
-`.ci/run` took 39.5 minutes and 283.5 core-minutes on a clean clone of 12818d8 on
-2026-12-20, measured with `time bash .ci/run` (its spec check failed only on two pending
-rows, zt and bw, under which nothing failed any more; they were removed). The stab
-bench's settings for its operating points made it slower, the transient benches are
-over the plan's budget because every one of the 256 integrator input devices is
-simulated (about half of each device evaluation), and the stress bench sets the length
-of CI.
+`.ci/run` took 34.8 minutes and 245.9 core-minutes on a clean clone of 98ca950 on
+2026-12-20, measured with `time bash .ci/run`. The stab bench's settings for its
+operating points made it slower, the transient benches are over the plan's budget
+because every one of the 256 integrator input devices is simulated (about half of each
+device evaluation), and the stress bench sets the length of CI.
 
 ## Documents
 
