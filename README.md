@@ -89,8 +89,8 @@ from the stab bench of that run. The offset bench reaches each
 corner's operating point by sweeping the temperature up from -40 C, because single
 solves fail at 125 C on part of the mismatch samples. The ac and stab benches cannot
 use such a sweep, because ngspice solves the operating point of an AC analysis from
-scratch: the ac and stab benches solve every point at the five corners with solver
-settings found by trial on this netlist, which a change of the circuit can undo
+scratch; they solve every point at the five corners with solver settings found by
+trial on this netlist, which a change of the circuit can undo
 (`doc/design_notes.rst`, operating points at the hot corners).
 
 The core has its own configuration, `signoff/core.toml`, with the core's locked limits.
