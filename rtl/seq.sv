@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module seq #(
-  parameter int N_BOOST = 85,
+  parameter int N_BOOST = 95,
   parameter int N_HOLD = 10
 ) (
   input  logic clk,
