@@ -61,6 +61,10 @@ typical: build venv
 	  [ $$status -eq 0 ] && [ $$offset -eq 0 ]
 	$(VENV)/bin/python3 tools/eye.py --plot doc/plots/eye_tt.png $(TYPICAL_RUN)/spec/eye/tt > /dev/null
 	{ cat $(TYPICAL_RUN)/spec/table.md; tail -n +3 $(OFFSET_RUN)/spec/table.md; } > build/typical/table.md
+	sed -n 's/^offset tt iavg=\([^:]*\): offset_mv=\([^,]*\),.*/| Offset at \1 A without mismatch, printed (the offset row takes 20 samples) | within 2 | \2 | mV | tt | | | printed |/p' \
+	  build/typical/offset.log > build/typical/offset.md
+	test $$(wc -l < build/typical/offset.md) -eq 2 || { echo "typical: no nominal offset at 5 and 50 uA" >&2; exit 1; }
+	cat build/typical/offset.md >> build/typical/table.md
 	@cat build/typical/table.md
 	@echo "table: build/typical/table.md, eye plot: doc/plots/eye_tt.png"
 
@@ -85,9 +89,10 @@ corners: build
 	  signoff sim $(CONFIG) $$bench || exit 1; \
 	done
 
-mismatch: build
+mismatch: build venv
 	signoff sim $(CONFIG) offset
 	signoff sim $(CONFIG) pair --corner tt --samples 20
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/mismatch.toml wake --corner tt,ss_cold --samples 5 -j 4
 
 core: build
 	mkdir -p doc/plots
