@@ -1,5 +1,11 @@
 offset loop and TIA stability, Tian's probe at INJ
-.include benches/supply.sp
+
+* The supplies and EN hold their dc values in the ac analyses and ramp in the
+* transient that gives the operating points their starting values.
+VDDA VDDA 0 dc {vdd} pwl(0 0 50n {vdd})
+VDDD VDDD 0 dc {vddd} pwl(0 0 50n {vddd})
+IREFSET PREF 0 dc 50u pwl(0 0 50n 50u)
+.include benches/reference.sp
 
 * the leaf cells wired as in rx, with the probe between integ and core at INJ
 XBIAS VDDAP VDDDP 0 IREF EN BOOST_LV VDDSW VBN BOOST BOOSTB bias
@@ -17,36 +23,44 @@ COUTN OUTN 0 0.2p
 
 VPROBE INJI INJC dc 0 ac 0
 IPROBE 0 INJC dc 0 ac 0
-VEN ENS 0 {vddd}
+VEN ENS 0 dc {vddd} pwl(0 0 100n 0 100.1n {vddd})
 REN ENS EN 50
-VBST BSTS 0 {vddd}
+VBST BSTS 0 dc {vddd} pwl(0 0 50n {vddd} 1.5u {vddd} 1.5001u 0)
 RBST BSTS BOOST_LV 50
 IIN 0 IN dc 20u ac 0
 
 
-* starting guesses for the bias logic with EN high, the rails and the loop; without
-* them Newton often fails in the logic's high-gain chains
-.nodeset v(xbias.enable)={vdd} v(xbias.enable_n)=0 v(xbias.en_left)=0 v(xbias.en_right)={vdd}
-.nodeset v(xbias.vbn_keep)={vdd} v(xbias.vbn_drop)=0 v(xbias.ready)={vdd} v(xbias.settled)={vdd}
-.nodeset v(xbias.ramp)=0 v(xbias.open)={vdd} v(xbias.open_n)=0 v(xbias.header_gate)=0
-.nodeset v(xbias.drain)=0 v(xbias.drain_n)={vdd} v(xbias.kick_n)={vdd} v(xbias.rail_low)=0
-.nodeset v(vddsw)={vdd-0.025} v(vbn)={0.832-0.39*(vdd-2.5)}
-.nodeset v(vdata)=1.5 v(vref)=1.5 v(e)=1.2 v(xinteg.vo)=1.5
 .control
 set num_threads=1
-optran 1 1 1 0 10u 0
-* gmin stepping that starts at 1e-7 S a node, with up to 200 Newton iterations a
-* step: of the settings tried, the one with which every operating point of this deck
-* solved at all five corners (Design notes, operating points at the hot corners); a
-* fresh solve at 125 C stays fragile
-option itl2=200 gminfactor=1e5
+
+* starting values from the ramped power-up, in boost at 1.4 us and in narrow
+* mode at 2 us
+* At 125 C the junction guess of ngspice's VBIC lies far above the circuit's
+* currents, so every solve starts from these node values with every npn13G2 off,
+* in decks that warm_start.py writes and source loads.
+save inji
+stop when time = 1.4u
+stop when time = 2u
+tran 1n 2.1u 0 5n uic
+wrnodev boost.ic
+resume
+wrnodev narrow.ic
+listing e > elements.txt
+shell python3 $ROOT/tools/warm_start.py run.sp boost.ic elements.txt boost.sp
+shell python3 $ROOT/tools/warm_start.py run.sp narrow.ic elements.txt narrow.sp
+source boost.sp
 
 * loop gain, boost then narrow
 foreach mode 1 0
+  if $mode = 0
+    source narrow.sp
+    alter vbst dc = 0
+  end
+* gmin stepping from 1e-7 S a node, up to 200 Newton iterations a step, behind
+* the warm start
+  optran 1 1 1 0 10u 0
+  option itl2=200 gminfactor=1e5
   foreach light 5u 20u 60u
-    if $mode = 0
-      alter vbst dc = 0
-    end
     alter iin dc = $light
     alter iin acmag = 0
     alter vprobe acmag = 1
