@@ -13,7 +13,7 @@ COUTP OUTP 0 0.2p
 COUTN OUTN 0 0.2p
 VEN ENS 0 dc {vddd} pwl(0 0 100n 0 100.1n {vddd})
 REN ENS EN 50
-VBST BSTS 0 dc 0 pwl(0 0 50n {vddd} 1.5u {vddd} 1.5001u 0)
+VBST BSTS 0 dc 0 pwl(0 0 100n 0 100.1n {vddd} 1.5u {vddd} 1.5001u 0)
 RBST BSTS BOOST_LV 50
 IIN 0 IN dc 20u ac 1
 

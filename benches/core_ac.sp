@@ -1,5 +1,4 @@
 extracted core in the receiver: transimpedance and bandwidth in narrow mode
-.include benches/supply.sp
 .include circuits/bias.sp
 .include circuits/integ.sp
 .include circuits/lim.sp
@@ -16,25 +15,39 @@ XWOUTP OUTP VSS cparasitic c=15f
 XWOUTN OUTN VSS cparasitic c=15f
 .ends rx_drawn
 
+* The supplies and EN hold their dc values in the ac analyses and ramp in the
+* transient that gives the operating point its starting values.
+VDDA VDDA 0 dc {vdd} pwl(0 0 50n {vdd})
+VDDD VDDD 0 dc {vddd} pwl(0 0 50n {vddd})
+IREFSET PREF 0 dc 50u pwl(0 0 50n 50u)
+.include benches/reference.sp
+
 XRX VDDAP VDDDP 0 IN IREF EN BOOST_LV OUTP OUTN rx_drawn
 COUTP OUTP 0 0.2p
 COUTN OUTN 0 0.2p
-VEN ENS 0 {vddd}
+VEN ENS 0 dc {vddd} pwl(0 0 100n 0 100.1n {vddd})
 REN ENS EN 50
-VBST BSTS 0 0
+VBST BSTS 0 dc 0 pwl(0 0 100n 0 100.1n {vddd} 1.5u {vddd} 1.5001u 0)
 RBST BSTS BOOST_LV 50
 IIN 0 IN dc 20u ac 1
 
-.nodeset v(xrx.xbias.enable)={vdd} v(xrx.xbias.enable_n)=0 v(xrx.xbias.en_left)=0 v(xrx.xbias.en_right)={vdd}
-.nodeset v(xrx.xbias.vbn_keep)={vdd} v(xrx.xbias.vbn_drop)=0 v(xrx.xbias.ready)={vdd} v(xrx.xbias.settled)={vdd}
-.nodeset v(xrx.xbias.ramp)=0 v(xrx.xbias.open)={vdd} v(xrx.xbias.open_n)=0 v(xrx.xbias.header_gate)=0
-.nodeset v(xrx.xbias.drain)=0 v(xrx.xbias.drain_n)={vdd} v(xrx.xbias.kick_n)={vdd} v(xrx.xbias.rail_low)=0
-.nodeset v(xrx.vddsw)={vdd-0.025} v(xrx.vbn)={0.832-0.39*(vdd-2.5)}
-.nodeset v(xrx.vdata)=1.5 v(xrx.vref)=1.5 v(xrx.e)=1.2 v(xrx.xinteg.vo)=1.5
 .control
 set num_threads=1
+
+* starting values from the ramped power-up, boost until 1.5 us
+* At 125 C the junction guess of ngspice's VBIC lies far above the circuit's
+* currents, so every solve starts from this transient's node values with every
+* npn13G2 off, in a deck that warm_start.py writes and source loads.
+save xrx.vdata
+stop when time = 2u
+tran 1n 2.1u 0 5n uic
+wrnodev start.ic
+listing e > elements.txt
+shell python3 $ROOT/tools/warm_start.py run.sp start.ic elements.txt warm.sp
+source warm.sp
+
+* the cold corners still need gmin stepping from the warm start
 optran 1 1 1 0 10u 0
-* the receiver's ac deck setting, with which every operating point solved
 option itl2=150
 foreach light 5u 20u 60u
   alter iin dc = $light

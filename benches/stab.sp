@@ -25,7 +25,7 @@ VPROBE INJI INJC dc 0 ac 0
 IPROBE 0 INJC dc 0 ac 0
 VEN ENS 0 dc {vddd} pwl(0 0 100n 0 100.1n {vddd})
 REN ENS EN 50
-VBST BSTS 0 dc {vddd} pwl(0 0 50n {vddd} 1.5u {vddd} 1.5001u 0)
+VBST BSTS 0 dc {vddd} pwl(0 0 100n 0 100.1n {vddd} 1.5u {vddd} 1.5001u 0)
 RBST BSTS BOOST_LV 50
 IIN 0 IN dc 20u ac 0
 
