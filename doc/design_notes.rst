@@ -790,3 +790,177 @@ Wire loads counted twice in the core bench
    ff_cold and 1.44 GHz at ss_cold and 5 uA, and finds no operating point at
    ss_hot, ff_hot and ss_cold at 20 uA (``signoff run signoff/core.toml``,
    2026-12-20).
+
+Operating points from the ramped power-up
+-----------------------------------------
+
+The ac, stability and core ac decks take the starting point of every operating
+point from the receiver's own power-up. Each deck first runs a transient with
+``uic`` in which the supplies and the reference current ramp over 50 ns, EN rises
+at 100 ns and BOOST_LV is high from 100 ns to 1.5 us, and writes the value of every
+node at 2 us with ``wrnodev``. The stability deck also writes them at 1.4 us, still
+in boost, for its boost-mode points. ``tools/warm_start.py`` then copies the deck's
+netlist with those values as ``.nodeset`` lines and with every npn13G2 set ``off``,
+and ``source`` loads it. The ac analyses that follow start from there. Every bench
+source carries a dc value for the ac analyses and a pwl for the transient. Each
+deck keeps its gmin-stepping setting behind the warm start, because the cold
+corners still step gmin from it.
+
+The start from zero junction voltages rests on a one-device case, kept as
+``tests/cases/npn_start/npn_start.sp`` with its test. One npn13G2 with its base at
+0.5, 0.7 or 0.8 V and its collector at 1 V, solved by Newton alone at 110 and
+125 C with hbt_typ, hbt_bcs and hbt_wcs, fails in 13 of the 18 cases from
+ngspice's junction guess and solves all 18 with the device ``off``.
+
+The runs below are ``signoff sim signoff/cadlightfront.toml ac``, ``... stab`` and
+``signoff sim signoff/core.toml ac`` with ``--corner CORNER -j 1``, all on
+2026-12-20. The times are wall-clock on one thread, transient included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Points solved
+     - Minutes
+   * - ac (receiver)
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 3 of 3 at each
+     - 0.5, 1.6, 0.5, 0.9, 0.5
+   * - stab (receiver)
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 12 of 12 at each (6 loop gain, 6 peaking)
+     - 1.4, 5.2, 1.4, 4.7, 1.6
+   * - ac (extracted core)
+     - tt, ss_hot, ff_cold, ff_hot
+     - 3 of 3 at each
+     - 1.7, 1.3, 2.6, 1.2
+   * - ac (extracted core)
+     - ss_cold
+     - 5 uA only, no point at 20 uA, after which the deck stops
+     - 3.6
+
+Before, the ac deck had lost points at ss_hot and ff_hot, the stability deck at
+ss_hot and ff_hot, and the core deck at ss_hot, ff_hot and ss_cold (earlier entries
+above). The figures where both solved are unchanged: the receiver's ac deck gives
+2.91 to 2.94 kOhm and 2.10 to 2.37 GHz at tt, and the core deck 2.92 to 2.95 kOhm
+and 1.72 to 1.91 GHz at tt, as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_hot
+   * - zt, receiver (kOhm)
+     - 2.94 to 3.12
+     - 2.64 to 2.70
+   * - bw, receiver (GHz)
+     - 1.69 to 2.07
+     - 2.41 to 2.72
+   * - f_low (kHz)
+     - 18.1 to 25.6
+     - 23.6 to 31.6
+   * - loop_pm (degrees)
+     - 85.4 to 88.1
+     - 77.0 to 87.4
+   * - tia_peaking (dB)
+     - 0
+     - at most 3.2e-5
+   * - zt, extracted core (kOhm)
+     - 2.94 to 3.11
+     - 2.67 to 2.72
+   * - bw, extracted core (GHz)
+     - 1.44 to 1.77
+     - 1.98 to 2.21
+
+The lowest loop_pm is 69.5 degrees at ff_cold in boost at 60 uA, and the core
+deck's 5 uA point at ss_cold gives 3.20 kOhm and 1.44 GHz.
+
+Nodesets that stopped the transient
+   The decks' own ``.nodeset`` guesses for the bias logic and the rails stopped the
+   ``uic`` transient at its first time point (time step too small in the signal
+   TIA's input device, ac deck at ss_hot). They are removed, because every node now
+   gets its start from the transient.
+
+Bipolar names cut short
+   ``show q`` prints instance names cut to 21 characters, so the first ac run at
+   ss_hot set no device ``off``. The list now comes from ``listing e``. That run,
+   with the node values alone, was stopped after the transient and is not counted.
+
+BOOST_LV ahead of EN
+   With BOOST_LV rising with VDDD in the first 50 ns, the stability deck's
+   transient stopped at 176 ns at ss_cold (time step too small at CP). BOOST_LV now
+   rises with EN at 100 ns, as the sequencer raises it.
+
+Core at ss_cold and 20 uA
+   The extracted core at ss_cold and 20 uA still has no operating point. Gmin
+   stepping and source stepping fail from the warm start. Scratch copies of that
+   run showed that Newton first (``optran 0 1 1``) and the node values without
+   the devices ``off`` fail in the same way, so at -40 C it is not the start that
+   fails. The cause was not found.
+
+Transient stand-in for the extracted core
+   ``benches/core_step.sp`` (bench ``step`` in the core's configuration) wires the
+   extracted core with the bias, the integrator and the limiter from their
+   schematics as the core's ac bench does, and starts from the ramped power-up
+   with ``uic``. BOOST_LV is driven through 50 Ohm, high from EN at 100 ns to
+   900 ns and again for 1 us before each new light level. 100 ns into each narrow
+   interval a 1 uA light step (40 ps edge) enters IN, and 150 ns later a 1 uA step
+   from a bench current source enters INJ. ``tools/step.py`` divides the Fourier
+   transform of the derivative of VDATA - VREF, and of VDUMMY, by that of the step
+   current over each 150 ns window, and prints zt at 100 MHz, the -3 dB bandwidth
+   against 20 MHz, and the peaking above 100 MHz of the worse TIA, at 5, 20 and
+   60 uA. A 400 ns boost before each level was tried first: at ss_cold the loop
+   was still slewing after the jump from 20 to 60 uA, with VDATA - VREF at 85 mV
+   in the window.
+
+   The runs below are ``signoff sim signoff/core.toml step --corner CORNER -j 1``
+   and ``... ac`` on 2026-12-20. The stand-in takes 1.7 to 2.2 CPU-minutes a
+   corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - zt, step (kOhm)
+        - zt, ac (kOhm)
+        - bw, step (GHz)
+        - bw, ac (GHz)
+        - Peaking, step (dB)
+      * - tt
+        - 2.76 to 2.80
+        - 2.92 to 2.95
+        - 2.22 to 2.45
+        - 1.72 to 1.91
+        - 0.05 to 0.09
+      * - ss_hot
+        - 2.88 to 3.06
+        - 2.94 to 3.11
+        - 1.59 to 1.93
+        - 1.44 to 1.77
+        - 0.06 to 0.12
+      * - ss_cold
+        - 2.73 to 2.79
+        - 3.20 (5 uA only)
+        - 2.43 to 2.64
+        - 1.44 (5 uA only)
+        - 1.76 to 2.51
+
+   The stand-in does not reproduce the ac figures. At tt it reads zt 5 % low and
+   bw 18 to 28 % high, and at ss_cold its signal TIA rings near 1.7 GHz, which
+   gives 1.76 to 2.51 dB of peaking where the ac bench shows a bandwidth of
+   1.44 GHz at 5 uA and the receiver's stability deck at most 0.002 dB on the
+   schematic. The dummy TIA peaks by at most 0.02 dB, with a bandwidth of 0.54 to
+   0.89 GHz at VDUMMY. Scratch runs at tt placed the difference in the simulation
+   rather than in the method. A 1 uA step in a transient from the core ac deck's
+   own operating point at 5 uA gave 2.79 kOhm and 2.26 GHz against 2.94 kOhm and
+   1.72 GHz from the ``.ac`` of the same run. The trapezoidal method, a reltol of
+   1e-6, and time steps forced to 5 ps over the first 5 ns all gave the same
+   figures within 4 %. With ``selft=0`` put back on every extracted npn13G2 the
+   ``.ac`` still gave 1.72 to 1.90 GHz and the stand-in 2.22 to 2.42 GHz, so
+   self-heating is not the cause. One rppd alone agrees between ``.ac`` and
+   transient within 1.3 % up to 3 GHz. The device whose
+   transient and small-signal models differ was not found. The stand-in rows
+   are held at ss_cold only, where the ac bench has no figure at 20 and 60 uA,
+   and the peaking row is missed there.
