@@ -32,6 +32,10 @@ wrnodev start.ic
 listing e > elements.txt
 shell python3 $ROOT/tools/warm_start.py run.sp start.ic elements.txt warm.sp
 source warm.sp
+if $?warm_start = 0
+  echo "error: the deck with the starting values did not load"
+  quit 1
+end
 * the cold corners still need gmin stepping from the warm start
 optran 1 1 1 0 10u 0
 option itl2=150

@@ -49,11 +49,20 @@ listing e > elements.txt
 shell python3 $ROOT/tools/warm_start.py run.sp boost.ic elements.txt boost.sp
 shell python3 $ROOT/tools/warm_start.py run.sp narrow.ic elements.txt narrow.sp
 source boost.sp
+if $?warm_start = 0
+  echo "error: the deck with the starting values did not load"
+  quit 1
+end
 
 * loop gain, boost then narrow
 foreach mode 1 0
   if $mode = 0
+    unset warm_start
     source narrow.sp
+    if $?warm_start = 0
+      echo "error: the deck with the starting values did not load"
+      quit 1
+    end
     alter vbst dc = 0
   end
 * gmin stepping from 1e-7 S a node, up to 200 Newton iterations a step, behind

@@ -27,7 +27,7 @@ def test_known_deck(tmp_path):
     assert [line for line in lines if line.startswith(".nodeset")] == [
         ".nodeset v(c)=1", ".nodeset v(b)=0.7", ".nodeset v(x1.s1)=-7.86143e-07", ".nodeset v(b2)=0.699827"]
     control = lines[lines.index(".control") + 1:lines.index(".endc")]
-    assert control == ["alter @q.x1.qnpn13g2[off] = 1", "alter @q.x2.qnpn13g2[off] = 1"]
+    assert control == ["set warm_start", "alter @q.x1.qnpn13g2[off] = 1", "alter @q.x2.qnpn13g2[off] = 1"]
     assert lines.index(".option copynodesets") < lines.index(".control")
 
 

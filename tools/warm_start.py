@@ -57,7 +57,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lines = netlist(args.deck) + [".option copynodesets"] + nodesets(args.values)
-        lines += [".control"] + [f"alter @{name}[off] = 1" for name in bipolars(args.elements)]
+        lines += [".control", "set warm_start"]
+        lines += [f"alter @{name}[off] = 1" for name in bipolars(args.elements)]
         lines += [".endc", ".end"]
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
