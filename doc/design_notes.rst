@@ -916,7 +916,7 @@ Transient stand-in for the extracted core
    in the window.
 
    The runs below are ``signoff sim signoff/core.toml step --corner CORNER -j 1``
-   and ``... ac`` on 2026-12-20. The stand-in takes 1.7 to 2.2 CPU-minutes a
+   on 2026-12-21 and ``... ac`` on 2026-12-20. The stand-in takes 1.7 to 2.2 CPU-minutes a
    corner.
 
    .. list-table::
@@ -953,14 +953,21 @@ Transient stand-in for the extracted core
    1.44 GHz at 5 uA and the receiver's stability deck at most 0.002 dB on the
    schematic. The dummy TIA peaks by at most 0.02 dB, with a bandwidth of 0.54 to
    0.89 GHz at VDUMMY. Scratch runs at tt placed the difference in the simulation
-   rather than in the method. A 1 uA step in a transient from the core ac deck's
+   rather than in the method (scratch copies of the tt runs, 2026-12-20). A 1 uA step in a transient from the core ac deck's
    own operating point at 5 uA gave 2.79 kOhm and 2.26 GHz against 2.94 kOhm and
    1.72 GHz from the ``.ac`` of the same run. The trapezoidal method, a reltol of
    1e-6, and time steps forced to 5 ps over the first 5 ns all gave the same
-   figures within 4 %. With ``selft=0`` put back on every extracted npn13G2 the
+   figures within 5 %. With ``selft=0`` put back on every extracted npn13G2 the
    ``.ac`` still gave 1.72 to 1.90 GHz and the stand-in 2.22 to 2.42 GHz, so
    self-heating is not the cause. One rppd alone agrees between ``.ac`` and
-   transient within 1.3 % up to 3 GHz. The device whose
-   transient and small-signal models differ was not found. The stand-in rows
-   are held at ss_cold only, where the ac bench has no figure at 20 and 60 uA,
-   and the peaking row is missed there.
+   transient within 1.3 % up to 3 GHz. The device whose transient and
+   small-signal models differ was not found.
+
+   The ringing at ss_cold depends on the time step. A scratch copy of the
+   ss_cold run with time steps forced to 5 ps over the first 5 ns after the 5 uA
+   light step, and to 20 ps up to 20 ns, moved the resonance from 1.68 to
+   2.16 GHz and raised the peaking from 1.76 to 3.1 dB (``signoff sim
+   signoff/core.toml step --corner ss_cold``, 2026-12-21, and its scratch copy).
+   The stand-in's peaking at ss_cold is therefore not a settled figure in either
+   direction. The stand-in rows are held at ss_cold only, where the ac bench has
+   no figure at 20 and 60 uA, and the peaking row is missed there.
