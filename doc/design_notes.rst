@@ -916,8 +916,8 @@ Transient stand-in for the extracted core
    in the window.
 
    The runs below are ``signoff sim signoff/core.toml step --corner CORNER -j 1``
-   on 2026-12-21 and ``... ac`` on 2026-12-20. The stand-in takes 1.7 to 2.2 CPU-minutes a
-   corner.
+   on 2026-12-21 and ``... ac`` on 2026-12-20. The stand-in takes 1.7 to 2.2
+   CPU-minutes a corner.
 
    .. list-table::
       :header-rows: 1
@@ -947,21 +947,21 @@ Transient stand-in for the extracted core
         - 1.44 (5 uA only)
         - 1.76 to 2.51
 
-   The stand-in does not reproduce the ac figures. At tt it reads zt 5 % low and
-   bw 18 to 28 % high, and at ss_cold its signal TIA rings near 1.7 GHz, which
-   gives 1.76 to 2.51 dB of peaking where the ac bench shows a bandwidth of
-   1.44 GHz at 5 uA and the receiver's stability deck at most 0.002 dB on the
-   schematic. The dummy TIA peaks by at most 0.02 dB, with a bandwidth of 0.54 to
-   0.89 GHz at VDUMMY. Scratch runs at tt placed the difference in the simulation
-   rather than in the method (scratch copies of the tt runs, 2026-12-20). A 1 uA step in a transient from the core ac deck's
-   own operating point at 5 uA gave 2.79 kOhm and 2.26 GHz against 2.94 kOhm and
-   1.72 GHz from the ``.ac`` of the same run. The trapezoidal method, a reltol of
-   1e-6, and time steps forced to 5 ps over the first 5 ns all gave the same
-   figures within 5 %. With ``selft=0`` put back on every extracted npn13G2 the
-   ``.ac`` still gave 1.72 to 1.90 GHz and the stand-in 2.22 to 2.42 GHz, so
-   self-heating is not the cause. One rppd alone agrees between ``.ac`` and
-   transient within 1.3 % up to 3 GHz. The device whose transient and
-   small-signal models differ was not found.
+   The stand-in does not reproduce the ac figures. At tt it reads zt 5 % low and bw
+   18 to 28 % high, and at ss_cold its signal TIA rings near 1.7 GHz, which gives
+   1.76 to 2.51 dB of peaking where the ac bench shows a bandwidth of 1.44 GHz at 5
+   uA and the receiver's stability deck at most 0.002 dB on the schematic. The
+   dummy TIA peaks by at most 0.02 dB, with a bandwidth of 0.54 to 0.89 GHz at
+   VDUMMY. Scratch runs at tt placed the difference in the simulation rather than
+   in the method (scratch copies of the tt runs, 2026-12-20). A 1 uA step in a
+   transient from the core ac deck's own operating point at 5 uA gave 2.79 kOhm and
+   2.26 GHz against 2.94 kOhm and 1.72 GHz from the ``.ac`` of the same run. The
+   trapezoidal method, a reltol of 1e-6, and time steps forced to 5 ps over the
+   first 5 ns all gave the same figures within 5 %. With ``selft=0`` put back on
+   every extracted npn13G2 the ``.ac`` still gave 1.72 to 1.90 GHz and the stand-in
+   2.22 to 2.42 GHz, so self-heating is not the cause. One rppd alone agrees
+   between ``.ac`` and transient within 1.3 % up to 3 GHz. The device whose
+   transient and small-signal models differ was not found.
 
    The ringing at ss_cold depends on the time step. A scratch copy of the
    ss_cold run with time steps forced to 5 ps over the first 5 ns after the 5 uA
