@@ -949,8 +949,8 @@ Transient stand-in for the extracted core
 
    The stand-in does not reproduce the ac figures. At tt it reads zt 5 % low and bw
    18 to 28 % high, and at ss_cold its signal TIA rings near 1.7 GHz, which gives
-   1.76 to 2.51 dB of peaking where the ac bench shows a bandwidth of 1.44 GHz at 5
-   uA and the receiver's stability deck at most 0.002 dB on the schematic. The
+   1.76 to 2.51 dB of peaking where the ac bench shows a bandwidth of 1.44 GHz at
+   5 uA and the receiver's stability deck at most 0.002 dB on the schematic. The
    dummy TIA peaks by at most 0.02 dB, with a bandwidth of 0.54 to 0.89 GHz at
    VDUMMY. Scratch runs at tt placed the difference in the simulation rather than
    in the method (scratch copies of the tt runs, 2026-12-20). A 1 uA step in a
@@ -960,8 +960,12 @@ Transient stand-in for the extracted core
    first 5 ns all gave the same figures within 5 %. With ``selft=0`` put back on
    every extracted npn13G2 the ``.ac`` still gave 1.72 to 1.90 GHz and the stand-in
    2.22 to 2.42 GHz, so self-heating is not the cause. One rppd alone agrees
-   between ``.ac`` and transient within 1.3 % up to 3 GHz. The device whose
-   transient and small-signal models differ was not found.
+   between ``.ac`` and transient within 1.3 % up to 3 GHz, and the schematic's
+   signal TIA alone, with 50 fF at its output, within 0.2 % up to 100 MHz and 5 %
+   up to 1 GHz. In the core deck's run at tt the difference is already in VDATA
+   alone, which reads 2.89 kOhm at 20 MHz and 2.85 kOhm at 100 MHz in the transient
+   against 2.98 kOhm in the ``.ac``. The device whose transient and small-signal
+   models differ was not found.
 
    The ringing at ss_cold depends on the time step. A scratch copy of the
    ss_cold run with time steps forced to 5 ps over the first 5 ns after the 5 uA
