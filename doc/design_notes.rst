@@ -973,5 +973,6 @@ Transient stand-in for the extracted core
    2.16 GHz and raised the peaking from 1.76 to 3.1 dB (``signoff sim
    signoff/core.toml step --corner ss_cold``, 2026-12-21, and its scratch copy).
    The stand-in's peaking at ss_cold is therefore not a settled figure in either
-   direction. The stand-in rows are held at ss_cold only, where the ac bench has
-   no figure at 20 and 60 uA, and the peaking row is missed there.
+   direction. Because the stand-in does not measure the same quantity as the ac
+   bench, its rows at ss_cold are printed and hold nothing, and the core's zt and
+   bw rows stay open at ss_cold until the ac bench solves there.
