@@ -360,30 +360,6 @@ Operating points at 125 C with the new integrator
    as before the change. The rows that these decks measure stay open at the hot
    corners until a solve that holds under change is found.
 
-   corner   zt (kOhm)      bw (GHz)        f_low (kHz)
-   ======== ============== =============== ==================
-   tt       2.88 to 2.91   1.57 to 1.72    34.2 to 44.1
-   ss_cold  3.18 to 3.19   1.31 to 1.44    41.3 to 51.3
-   ss_hot   none           none            none
-   ff_cold  2.67 to 2.68   1.93 to 2.02    50.7 to 63.5
-   ff_hot   2.69           1.82            27.5
-   ======== ============== =============== ==================
-
-   At ss_hot the deck found no operating point at 5 uA and stopped there, and at
-   ff_hot it solved 5 uA alone.
-   Both rows hold with margin where the deck solves. The lowest bandwidth, 1.31 GHz
-   at ss_cold and 5 uA, is 0.28 GHz below the schematic's 1.59 GHz at the same
-   corner. At tt and 20 uA the schematic with the estimated loads gives 1.96 GHz
-   (the same deck on a copy of the project before the layout) and the extraction
-   1.60 GHz (1.62 GHz with the base tracks on Metal2). Scratch copies of the tt deck (with the base tracks still on Metal2)
-   place the loss in the wiring of the feedback nodes and of the TIA's own inputs
-   and outputs. Without the 42 fF on each feedback node the bandwidth is 1.78 GHz,
-   and without the capacitors of IN, INJ, VDATA, VREF and VDUMMY it is 1.90 GHz.
-   Part of the latter is coupling rather than load: IN has 3.7 fF to its feedback
-   node beside the 20 fF of CF, and 1.5 fF to VDATA. With selft=0 put back on the
-   extracted transistors the bandwidth is 1.61 GHz, so self-heating moves it by
-   under 1 %.
-=======
 Results of the new integrator
    The runs below were made on 2026-12-20 with ``signoff sim
    signoff/cadlightfront.toml BENCH --corner CORNER`` on the integrator of
