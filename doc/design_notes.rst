@@ -952,3 +952,76 @@ Transient stand-in for the extracted core
    direction. Because the stand-in does not measure the same quantity as the ac
    bench, its rows at ss_cold are printed and hold nothing, and the core's zt and
    bw rows stay open at ss_cold until the ac bench solves there.
+
+Wake-up and offset runs after the warm start
+--------------------------------------------
+
+Boost interval at ss_cold
+   With 85 boost cycles the largest offset between READY and 5 us was 2.06 mV at
+   ss_cold (``signoff run signoff/cadlightfront.toml``, 2026-12-20). The header
+   opens late at -40 C, and a run with 95 cycles shows the loop still 23 mV from
+   balance at 700 ns, where 85 cycles end, and 1.6 mV at 783 ns. With 95 cycles
+   the wake deck gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - t_ready_ns
+        - offset_step_mv
+        - offset_after_ready_mv
+      * - tt
+        - 863.2
+        - 0.040
+        - 0.383
+      * - ss_cold
+        - 863.7
+        - 0.188
+        - 0.343
+      * - ss_hot
+        - 863.8
+        - 0.117
+        - 0.542
+
+   The ss_cold run is ``signoff sim signoff/cadlightfront.toml wake --corner
+   ss_cold`` (2026-12-20). The tt and ss_hot runs went past the bench's 25-minute
+   guard on a machine loaded by other runs, so the decks that signoff wrote were
+   run to the end with ngspice directly (2026-12-21, 19 and 18 CPU-minutes with
+   the 2.5 us of the light step below). 90
+   cycles would end the boost interval at 743 ns, where the ss_cold offset still
+   moves between 2.5 and 3.4 mV, so 95 cycles were taken. wake_time keeps 13.6 %
+   of margin against the 20 % aimed at.
+
+Offset bench without the temperature sweep
+   The offset bench reaches each sample's operating point by a temperature sweep
+   from -40 C in 5 C steps, and its 200 runs took 83 of the 192 CPU-minutes of
+   ``.ci/run`` (review of the corners work). Most of a run is the fresh solve
+   that starts the sweep (about 16 s), and each step costs about 0.6 s. Three
+   shorter starts were run on 2026-12-20 and 2026-12-21 (``signoff sim
+   signoff/cadlightfront.toml offset --corner CORNER``), and none is taken:
+
+   - the sweep from 40 C below the corner (85 C at ss_hot and ff_hot): the fresh
+     solve at 85 C failed on ss_hot, 5 uA, sample 5, which solves from 80 C;
+   - the sweep from 60 C below the corner: the fresh solve at 65 C failed on
+     two of the 80 samples at ff_hot;
+   - the start from the ramped power-up's node values with every npn13G2 off,
+     as the ac and stability decks now do, at tt, ss_hot and ff_hot, with the
+     fresh solve kept at -40 C: 199 of 200 runs solved, with offsets within
+     0.02 uV of the sweep's, in 65 CPU-minutes against 83. On ss_hot, 5 uA,
+     sample 19 the ramped transient stopped at 187 ns with a time step too small
+     in the signal TIA's input device, and signoff voids a run on any ngspice
+     error, so the deck cannot fall back to the sweep.
+
+   The bench keeps its sweep from -40 C, with which every one of the 200 runs
+   solved.
+
+Low cut-off from a light step
+   Before the warm start solved the ac deck at 125 C, the wake deck was run on to
+   7.7 us with a 1 uA light step at 5.2 us, and a fit of one exponential to the
+   2.4 us after the step was to stand in for f_low. The record is not a single
+   exponential. At tt it moves on by 0.12 mV for about 50 ns after the step and
+   decays slowly for the next 0.3 us before the loop's own decay, and at ss_hot
+   it stays flat for about 0.5 us. The fit gave 28.9 kHz at ss_hot, where the ac
+   deck gives 22.5 kHz at 20 uA, and found no time constant within 0.2 to 100 us
+   at tt (40.2 kHz from the ac deck). The ac deck now solves at every corner, so
+   the step was dropped and the wake deck ends at 5.2 us again.
