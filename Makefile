@@ -5,7 +5,7 @@ SIGNOFF_FLAGS ?=
 BENCHES := ac stab noise wake eye pd stress overload
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all build seq stim gds venv test check typical crossings corners mismatch core model sweeps clean
+.PHONY: all build seq stim gds selft venv test check typical crossings corners mismatch core model sweeps clean
 
 all: build
 
@@ -25,16 +25,24 @@ build/core/core.gds: layout/core.py
 	mkdir -p build/core
 	$(LAYOUT_PYTHON) layout/core.py $@
 
+# the netlist that signoff/core.toml simulates: signoff's extraction with the
+# schematic's selft=0 put back on every npn13G2, which the extraction drops
+selft: build/core/core_selft.spice
+
+build/core/core_selft.spice: build/core/core.gds circuits/core.sp circuits/tia.sp circuits/integ_in.sp tools/selft.py
+	signoff extract signoff/core.toml core -D extracted=
+	$(PYTHON) tools/selft.py build/extracted/core.spice --out $@
+
 build/stim/eye_prbs7.sp: tools/prbs.py
 	mkdir -p build/stim
 	$(PYTHON) tools/prbs.py --order 7 --periods 3 --start 1.2e-6 --out $@
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: selft
+	SELFT_NETLIST=build/extracted/core.spice $(PYTHON) -m pytest -q tests
 
 CONFIGS := signoff/cadlightfront.toml signoff/core.toml
 
-check: build test
+check: build selft test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # python packages that the post scripts import, in a virtual environment under build/
@@ -89,7 +97,7 @@ mismatch: build
 	signoff sim $(CONFIG) offset
 	signoff sim $(CONFIG) pair --corner tt --samples 20
 
-core: build
+core: build selft
 	mkdir -p doc/plots
 	$(LAYOUT_PYTHON) layout/plot.py build/core/core.gds doc/plots/core.png
 	signoff run $(SIGNOFF_FLAGS) signoff/core.toml
