@@ -33,9 +33,8 @@ IIN 0 IN dc 20u ac 0
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-* the receiver's stability deck setting; KLU was a tenth faster but lost the point
-* at ff_cold and 5 uA
-option itl2=200 gminfactor=1e5
+* gmin stepping in steps of 100 with up to 100 Newton iterations a step
+option itl2=100 gminfactor=100
 
 * loop gain, boost then narrow
 * In narrow mode the current injection at INJ runs up to 20 GHz and also gives the
