@@ -33,8 +33,15 @@ IIN 0 IN dc 20u ac 0
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-* gmin stepping in steps of 100 with up to 100 Newton iterations a step
-option itl2=100 gminfactor=100
+* The receiver's setting solves every point at tt and ss_cold on the extraction but
+* loses 20 uA in boost at ff_cold. Steps of 100 with 100 Newton iterations a step
+* solve ff_cold and tt but lose ss_cold. The supply tells the fast corners apart.
+let supply = @vdda[dc]
+if supply > 2.6
+  option itl2=100 gminfactor=100
+else
+  option itl2=200 gminfactor=1e5
+end
 
 * loop gain, boost then narrow
 * In narrow mode the current injection at INJ runs up to 20 GHz and also gives the
