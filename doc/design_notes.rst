@@ -790,3 +790,94 @@ Wire loads counted twice in the core bench
    ff_cold and 1.44 GHz at ss_cold and 5 uA, and finds no operating point at
    ss_hot, ff_hot and ss_cold at 20 uA (``signoff run signoff/core.toml``,
    2026-12-20).
+
+Signoff on the project's extraction
+-----------------------------------
+
+The core's configuration simulates ``build/core/core_selft.spice``, which
+``tools/selft.py`` makes from signoff's extracted netlist. The netlist is copied
+line by line, and ``selft=0`` is appended to each of its 338 npn13G2 instances,
+the 68 dummies of the pair's ring included, so self-heating is off as in the
+schematic. Nothing else changes, which keeps every coupling capacitor of the
+extraction (1761 fF of wiring). ``make selft`` writes it from ``signoff extract
+signoff/core.toml core -D extracted=``, which gives Magic's own netlist while the
+configuration names the project's, and ``make test``, ``make check`` and ``make
+core`` make it first. signoff's LVS matched it against the schematic (297 devices
+and 10 ports) and its pex check took it with its 1761 fF (``signoff run
+signoff/core.toml --only lvs,pex``, 2026-12-20).
+
+The configuration holds the receiver's stability rows and its eye at tt on this
+netlist. Its benches wire the extracted core to the bias block, the integrator and
+the limiter from their schematics as ``rx`` does, without the wire loads that the
+receiver puts on the core's nets.
+
+========= ==================== =============================================
+bench     deck                 rows
+========= ==================== =============================================
+stab      benches/core_stab.sp tia_peaking, loop_pm at every corner
+eye       benches/core_eye.sp  eye, function_tt at tt
+========= ==================== =============================================
+
+The stability deck is the receiver's, with Tian's probe at INJ and the same
+printing. In narrow mode one sweep of the current injection to 20 GHz gives both
+the loop gain and the dummy's closed-loop response, so the deck solves 15
+operating points instead of 18. The eye deck is the receiver's
+eye deck with ``rx_top`` wired around the extracted core.
+
+Boost margin before and after selft=0
+   The boost-mode part of the stability deck at ff_cold and 60 uA, alone in a
+   scratch copy, gave 65.3 degrees at 11.27 MHz on Magic's netlist
+   (``signoff sim`` with ``-D extracted=``) and 65.1 degrees at 11.33 MHz on the
+   project's, both on 2026-12-20. Self-heating therefore moves the margin by a
+   quarter of a degree. The 59.3 degrees in the entry on coupling in the pair's
+   wiring were taken in the receiver's configuration before the integrator was
+   redrawn, and the difference was not traced further. The run on Magic's
+   netlist took 157 CPU-seconds and the run on the project's 85.
+
+Operating points at ff_cold
+   With the receiver's setting (gmin stepping from a factor of 1e5, 200 Newton
+   iterations a step) the deck found no operating point at ff_cold for 20 uA in
+   boost mode, and the 5 uA point needed source stepping (``signoff sim
+   signoff/core.toml stab --corner ff_cold``, 2026-12-20). Scratch runs of that
+   point alone solved it with factors of 10 and of 100 (100 Newton iterations a
+   step) and failed with 1e3, 1e5 and with KLU. With KLU the 5 uA point failed as
+   well. The factor of 100 then solved every point at ff_cold and tt, but lost
+   ss_cold at 5 uA in boost mode, where the receiver's setting solves every point.
+   signoff voids a run on any ngspice error, so a deck cannot fall back to a
+   second setting after a failed solve. The deck therefore takes the factor of
+   100 where the supply is above 2.6 V (the fast corners) and the receiver's
+   setting elsewhere.
+
+Stability on the extraction
+   The table gives the stability deck on the project's netlist (``signoff sim
+   signoff/core.toml stab --corner CORNER``, 2026-12-20 and 2026-12-21) over 5,
+   20 and 60 uA. Peaking is the larger of the signal and the dummy TIA, and the
+   CPU time is that of the whole run.
+
+   ======== ============== ============== ============ =========
+   corner   boost (deg)    narrow (deg)   peaking (dB) CPU (min)
+   ======== ============== ============== ============ =========
+   tt       75.5 to 79.1   85.3 to 86.3   0            6.5
+   ss_cold  71.7 to 77.3   84.0 to 85.1   0            9.9
+   ss_hot   83.3 to 84.6   none           none         4.3
+   ff_cold  65.1 to 70.5   83.1 to 84.4   0.015        5.4
+   ff_hot   76.9 at 5 uA   none           none         1.9
+   ======== ============== ============== ============ =========
+
+   Both rows hold with margin where the deck solves. The least margin is at
+   ff_cold and 60 uA in boost mode, and the largest peaking is the dummy's at
+   ff_cold and 60 uA. The deck found no operating point at ss_hot for 60 uA and
+   at ff_hot for 20 uA, both in boost mode, and stopped there (the boost figures
+   at those corners are from the light levels before), as the receiver's
+   decks do at 125 C (the entry on operating points at the hot corners). With the
+   factor of 100, ss_hot already failed at 20 uA. The longest run, 9.9
+   CPU-minutes at ss_cold, is about 37 CPU-seconds for each of its 15 operating
+   points, almost all of it in gmin stepping, because ngspice solves the operating
+   point again before every sweep.
+
+Eye at tt on the extraction
+   The eye deck gave 1057 mV with no bit error at tt, READY at 883 ns and
+   12.6 mA of supply current (``signoff sim signoff/core.toml eye --corner tt``,
+   2026-12-20). The run took 12.6 CPU-minutes. A scratch copy with KLU gave the
+   same figures in 12.1 CPU-minutes. The deck keeps the default solver, because
+   KLU lost an operating point in the stability deck.
