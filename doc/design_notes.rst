@@ -871,7 +871,7 @@ Stability on the extraction
    at those corners are from the light levels before), as the receiver's
    decks do at 125 C (the entry on operating points at the hot corners). With the
    factor of 100, ss_hot already failed at 20 uA. The longest run, 9.9
-   CPU-minutes at ss_cold, is about 37 CPU-seconds for each of its 15 operating
+   CPU-minutes at ss_cold, is about 40 CPU-seconds for each of its 15 operating
    points, almost all of it in gmin stepping, because ngspice solves the operating
    point again before every sweep.
 
