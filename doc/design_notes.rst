@@ -870,7 +870,10 @@ Stability on the extraction
    at ff_hot for 20 uA, both in boost mode, and stopped there (the boost figures
    at those corners are from the light levels before), as the receiver's
    decks do at 125 C (the entry on operating points at the hot corners). With the
-   factor of 100, ss_hot already failed at 20 uA. The longest run, 9.9
+   factor of 100, ss_hot already failed at 20 uA. Scratch copies at ff_hot with
+   the receiver's setting solved 20 uA (74.7 degrees) and failed at 60 uA, and
+   with a factor of 10 failed at 20 uA, so no setting tried reaches the narrow
+   mode at either hot corner. The longest run, 9.9
    CPU-minutes at ss_cold, is about 40 CPU-seconds for each of its 15 operating
    points, almost all of it in gmin stepping, because ngspice solves the operating
    point again before every sweep.
