@@ -857,10 +857,10 @@ Stability on the extraction
    ======== ============== ============== ============ =========
    corner   boost (deg)    narrow (deg)   peaking (dB) CPU (min)
    ======== ============== ============== ============ =========
-   tt       75.5 to 79.1   85.3 to 86.3   0            6.5
+   tt       75.5 to 79.1   85.3 to 86.3   0            6.7
    ss_cold  71.7 to 77.3   84.0 to 85.1   0            9.9
    ss_hot   83.3 to 84.6   none           none         4.3
-   ff_cold  65.1 to 70.5   83.1 to 84.4   0.015        5.4
+   ff_cold  65.1 to 70.5   83.1 to 84.4   0.015        4.3
    ff_hot   76.9 at 5 uA   none           none         1.9
    ======== ============== ============== ============ =========
 
