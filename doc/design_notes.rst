@@ -884,3 +884,19 @@ Eye at tt on the extraction
    2026-12-20). The run took 12.6 CPU-minutes. A scratch copy with KLU gave the
    same figures in 12.1 CPU-minutes. The deck keeps the default solver, because
    KLU lost an operating point in the stability deck.
+
+Transimpedance and bandwidth on the project's netlist
+   The core's ac bench, unchanged, now solves every light level at ss_cold, where
+   it lost 20 uA on Magic's netlist, and each run took about one CPU-minute
+   (``signoff sim signoff/core.toml ac --corner CORNER``, 2026-12-21). It still
+   finds no operating point at 5 uA at ss_hot and ff_hot.
+
+   ======== ============== ===============
+   corner   zt (kOhm)      bw (GHz)
+   ======== ============== ===============
+   tt       2.92 to 2.95   1.72 to 1.90
+   ss_cold  3.21 to 3.22   1.43 to 1.60
+   ss_hot   none           none
+   ff_cold  2.71 to 2.72   2.14 to 2.27
+   ff_hot   none           none
+   ======== ============== ===============
