@@ -45,7 +45,7 @@ end
 
 * loop gain, boost then narrow
 * In narrow mode the current injection at INJ runs up to 20 GHz and also gives the
-* dummy's closed-loop response, so each operating point is solved once less.
+* dummy's closed-loop response, which saves one solve a light level.
 foreach mode 1 0
   foreach light 5u 20u 60u
     if $mode = 0
