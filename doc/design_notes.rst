@@ -844,9 +844,10 @@ Operating points at ff_cold
    well. The factor of 100 then solved every point at ff_cold and tt, but lost
    ss_cold at 5 uA in boost mode, where the receiver's setting solves every point.
    signoff voids a run on any ngspice error, so a deck cannot fall back to a
-   second setting after a failed solve. The deck therefore takes the factor of
-   100 where the supply is above 2.6 V (the fast corners) and the receiver's
-   setting elsewhere.
+   second setting after a failed solve. The deck therefore takes the receiver's
+   setting where the supply is below 2.45 V (the slow corners) and the factor of
+   100 elsewhere, which also takes tt from 6.7 to 4.1 CPU-minutes with the same
+   figures.
 
 Stability on the extraction
    The table gives the stability deck on the project's netlist (``signoff sim
@@ -857,7 +858,7 @@ Stability on the extraction
    ======== ============== ============== ============ =========
    corner   boost (deg)    narrow (deg)   peaking (dB) CPU (min)
    ======== ============== ============== ============ =========
-   tt       75.5 to 79.1   85.3 to 86.3   0            6.7
+   tt       75.5 to 79.1   85.3 to 86.3   0            4.1
    ss_cold  71.7 to 77.3   84.0 to 85.1   0            9.9
    ss_hot   83.3 to 84.6   none           none         4.3
    ff_cold  65.1 to 70.5   83.1 to 84.4   0.015        4.3
