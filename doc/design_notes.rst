@@ -868,16 +868,16 @@ Stability on the extraction
    Both rows hold with margin where the deck solves. The least margin is at
    ff_cold and 60 uA in boost mode, and the largest peaking is the dummy's at
    ff_cold and 60 uA. The deck found no operating point at ss_hot for 60 uA and
-   at ff_hot for 20 uA, both in boost mode, and stopped there (the boost figures
-   at those corners are from the light levels before), as the receiver's
-   decks do at 125 C (the entry on operating points at the hot corners). With the
+   at ff_hot for 20 uA, both in boost mode, and stopped there as the receiver's
+   decks do at 125 C (the entry on operating points at the hot corners). The
+   boost figures at those corners are from the light levels before. With the
    factor of 100, ss_hot already failed at 20 uA. Scratch copies at ff_hot with
    the receiver's setting solved 20 uA (74.7 degrees) and failed at 60 uA, and
    with a factor of 10 failed at 20 uA, so no setting tried reaches the narrow
-   mode at either hot corner. The longest run, 9.9
-   CPU-minutes at ss_cold, is about 40 CPU-seconds for each of its 15 operating
-   points, almost all of it in gmin stepping, because ngspice solves the operating
-   point again before every sweep.
+   mode at either hot corner. The longest run, 9.9 CPU-minutes at ss_cold, is
+   about 40 CPU-seconds for each of its 15 operating points, almost all of it in
+   gmin stepping, because ngspice solves the operating point again before every
+   sweep.
 
 Eye at tt on the extraction
    The eye deck gave 1057 mV with no bit error at tt, READY at 883 ns and
