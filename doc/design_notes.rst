@@ -877,7 +877,8 @@ Stability on the extraction
    mode at either hot corner. The longest run, 9.9 CPU-minutes at ss_cold, is
    about 40 CPU-seconds for each of its 15 operating points, almost all of it in
    gmin stepping, because ngspice solves the operating point again before every
-   sweep.
+   sweep. Scratch copies at ss_cold with factors of 10 and 1e3 gave the same
+   figures for the first twelve sweeps at the same pace and were stopped.
 
 Eye at tt on the extraction
    The eye deck gave 1057 mV with no bit error at tt, READY at 883 ns and
