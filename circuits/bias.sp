@@ -1,10 +1,15 @@
 .subckt bias VDDA VDDD VSS IREF EN BOOST_LV VDDSW VBN BOOST BOOSTB
 
 * input inverters on vddd
-xenp enable_lv_n EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives one level-shifter gate
-xenn enable_lv_n EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, light load
-xbop boost_lv_n BOOST_LV VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives one level-shifter gate
-xbon boost_lv_n BOOST_LV VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, light load
+* Thick-oxide devices: an input edge couples into a thin-oxide inverter's output
+* before it turns, which put 1.32 V across the lv devices at ff_cold (VDDD 1.26 V).
+* At twice the clock gate's input inverter: with its size (2 um and 1 um) the stress
+* run's restart part stopped at ss_cold on a time step too small in the signal TIA's
+* gain transistor, at the first clock edge after EN rose again (654.1 ns).
+xenp enable_lv_n EN VDDD VDDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives one level-shifter gate
+xenn enable_lv_n EN VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the clock gate's, for the edge at ss_cold
+xbop boost_lv_n BOOST_LV VDDD VDDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives one level-shifter gate
+xbon boost_lv_n BOOST_LV VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the clock gate's, for the edge at ss_cold
 
 * en level shifter
 xesn1 en_left EN VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ overpowers the cross pair at 1.14 v gate, ss_cold
