@@ -790,3 +790,226 @@ Wire loads counted twice in the core bench
    ff_cold and 1.44 GHz at ss_cold and 5 uA, and finds no operating point at
    ss_hot, ff_hot and ss_cold at 20 uA (``signoff run signoff/core.toml``,
    2026-12-20).
+
+Stress rows after the corners review
+------------------------------------
+
+The entries below were met on 2026-12-20 and 2026-12-21 while mending the stress
+run at ss_cold and the vce and lv_mos rows. Runs named ``probe`` were scratch
+copies of a stress part, started from the same power-down state as the part and
+simulated with the part's own ngspice settings; they are not kept in the project.
+
+The stall at ss_cold was an oscillation
+   A probe of the overload part at ss_cold, saving VDATA, VREF, the limiter's
+   first-stage nodes and the signal TIA's nodes, took 285 s for its first 1.1 us:
+   10626 time points, a median step of 50 ps, set by the clock's 100 ps edges.
+   From about 1.5 ns after the step from darkness to 200 uA at 1.125 us, VDATA
+   rings with a growing amplitude, and from 1127.5 ns it holds a limit cycle at
+   5.16 GHz: VDATA between 1.35 and 1.48 V, the TIA's feedback node 100 mV peak
+   to peak, and the limiter's first stage switching fully (300 mV on out1p). The
+   steps fell to 3 to 12 ps, about 40 a period, so the run needed ten times the
+   time points a nanosecond of the light before. Nothing collapsed: the solver
+   followed a real oscillation, and at 27 ms a time point the 250 ns of light left
+   would have taken more than 20 minutes.
+
+   The loop is the signal TIA with its clamp on, loaded by the limiter's input.
+   Under 200 uA at -40 C the clamp transistor carries most of the light at a Vbe
+   of 0.86 to 0.90 V, so its emitter is a far lower feedback impedance than RF,
+   and its base node VK, fed from the clamp divider, moves 13 mV in phase with the
+   feedback node: the base is not held at 5 GHz. The dummy TIA, with the same clamp
+   on under the loop's injection but no limiter on its output, stays still (2 mV
+   on VREF). Scratch copies of the same probe, run to 1.135 us, placed the
+   limiter in the loop:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change in the probe
+        - VDATA after the step
+      * - none, with the limiter of the vce mend below
+        - limit cycle, 132 to 139 mV peak to peak
+      * - limiter without its neutralising capacitors
+        - settles within 1 ns
+      * - 0.5 pF from VK to VSS
+        - limit cycle, 184 mV peak to peak
+      * - 150, 200 or 300 ohm (178, 237 or 354 ohm at ss_cold) in series with
+          each limiter input
+        - settles; 6.1, 4.1 and 2.3 mV peak to peak between 1126.2 and
+          1127.5 ns, under 0.5 mV after
+
+   The neutralising capacitors return the in-phase first-stage output to each
+   input. Above a few GHz that output lags, and the return then presents a
+   negative conductance at the input, largest at ss_cold where the stage gain is
+   highest; with the TIA's output in its clamped state it is enough to oscillate.
+   Smaller neutralising capacitors (squares of 2.6 and 2.25 um instead of 3.2 um)
+   cost the limiter bench 0.48 and 0.64 GHz of bandwidth at tt, so the cure is a
+   resistor of 200 ohm (rppd, 1.5 um by 1 um) in series with each input, ahead of
+   the units and the neutralising capacitors. The limiter bench's figures are in
+   the next entry. The overload part at ss_cold then ran to its end in 5.2 CPU
+   minutes.
+
+Limiter first stage under the step from darkness
+   A probe of the overload part at ff_hot shows the cause. In the darkness before
+   the step VDATA is at 1.49 V while VREF is still at 1.12 V, because the loop has
+   not yet slewed its injection back. The VREF side of the first stage is off, its
+   cascode carries no current, and the units' common collector (mid_p) floats up
+   to 2.27 V, 0.34 V under VDDSW. When the light returns, VDATA and with it the
+   common emitter fall by 0.35 V within a nanosecond, while mid_p stays up until
+   the VREF side turns on: 1.648 V at 1125.5 ns. At the steady 200 uA the units
+   already sit at VDDSW less the input common mode, 1.47 V, which is the overload
+   row's figure, so the step adds 0.18 V to a DC level that is at the limit.
+
+   The one attempt recorded: the cascode bases leave VDDSW for a node held at
+   most two diode drops above the common emitter (two diode-connected npn13G2 of
+   Nx=1 from it to the common emitter, 5 kOhm from VDDSW, 0.5 pF to VDDSW). The
+   units then keep about one Vbe of Vce wherever two drops fit under VDDSW: 0.57
+   to 0.74 V at ff_hot and 0.54 to 0.81 V at tt over the limiter bench's input
+   range of 1.0 to 1.9 V. At the cold corners and the top of the range the diodes
+   carry no current and the bases sit 13 mV under VDDSW at ss_cold. In the probe
+   at ff_hot the units reached 1.159 V and the cascodes, which now take the rest
+   of the stage's voltage, 1.28 V.
+
+   ``signoff sim signoff/cadlightfront.toml lim --corner CORNER``, before and
+   after both limiter changes:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - gain_db
+        - bw_ghz
+        - cin_ff
+        - vce_max_v
+      * - tt
+        - 46.51 to 46.33
+        - 1.90 to 1.67
+        - 51.9 to 53.5
+        - 1.18 to 1.00
+      * - ss_cold
+        - 53.32 to 53.22
+        - 2.51 to 2.33
+        - 32.4 to 32.5
+        - 1.08 to 1.08
+      * - ss_hot
+        - 40.36 to 40.12
+        - 1.34 to 1.17
+        - 77.4 to 78.1
+        - 1.06 to 0.94
+      * - ff_cold
+        - 51.56 to 51.38
+        - 2.94 to 2.59
+        - 30.2 to 32.9
+        - 1.31 to 1.12
+      * - ff_hot
+        - 38.19 to 37.87
+        - 1.56 to 1.33
+        - 63.2 to 67.4
+        - 1.30 to 1.08
+
+   The limiter bench takes its input through 1.5 kOhm, and most of the
+   bandwidth lost is the input resistors' (the cascode change alone gave 1.83 GHz
+   at tt, 2.50 GHz at ss_cold and 1.47 GHz at ff_hot). Gain moves by at most
+   0.32 dB. The bench's Vce over its input range fell from 1.31 V (ff_cold) to
+   1.12 V at most.
+
+Input inverters of the bias block in thick oxide
+   The third attempt on the thin-oxide row (thin-oxide peaks at the fast corners,
+   above) is now in ``circuits/bias.sp``: the EN and BOOST_LV input inverters are
+   sg13_hv devices. With the clock gate's input size (2 um PMOS, 1 um NMOS) the
+   restart part stopped at ss_cold, at 654.1 ns, with a time step too small in
+   the signal TIA's gain transistor. That is the end of the first clock edge
+   after EN rose again, with the TIA unpowered, its gain transistor saturated by
+   the 60 uA of light and several nodes of the limiter and the integrator pair
+   0.3 to 0.4 V below ground. The original bias block passes the same point with
+   a step of 0.14 ps, and with the original limiter the new inverters stop at the
+   same point, so it is the inverters' change, a numerical one. Scratch copies
+   with 40 or 100 Newton iterations a time point, or gmin at 1e-11, stopped there
+   too. Inverters of twice that size (4 um and 2 um) ran through, and they are
+   the ones in the design.
+
+Receiver figures after the changes
+   On the tree with both limiter changes and the new input inverters
+   (``signoff sim signoff/cadlightfront.toml BENCH --corner CORNER``, 2026-12-21):
+   the eye at ff_hot is 942 mV with no bit errors (949 mV before), 13.4 ps of
+   duty-cycle distortion and 26.3 ps of jitter at the crossing, and 14.0 mA of
+   supply current. At tt, with the limiter changes and the first size of the
+   inverters, it was 1056.5 mV with no bit errors, the crossing at 42.9 % of the
+   swing, 12.2 ps of distortion and 32.6 ps of jitter (42 %, 14.3 ps and 34.9 ps
+   before). The wake deck at tt gives READY after 783.2 ns, an offset step of
+   0.047 mV and 0.47 mV after READY; the pd deck at ff_hot gives 0.66 uA. The
+   overload deck gives 1.128 V (tt), 1.020 V (ss_cold), 1.154 V (ff_cold) and
+   1.441 V (ff_hot, 1.471 V before), and at ss_hot its sweep no longer finds the
+   operating point at darkness. The original tree solves it there (1.199 V), and
+   scratch copies with either change alone, the limiter's or the inverters', fail
+   it, which is the behaviour at 125 C described under operating points at the hot
+   corners. The ac deck still finds no operating point at ss_hot and ff_hot, as
+   before.
+
+Integrator pair at power-down
+   With the limiter mended, the highest npn Vce at ff_hot is 1.548 V, in the
+   VREF-side units of the integrator's input pair, 6 ns after EN falls in
+   darkness at the end of the overload part. The rail pull-down takes VDDSW from
+   2.6 V to 0.1 V in about 3 ns; the pair's common emitter falls with VDATA and
+   VREF, while the collector net CN, no longer fed, stays up (1.72 V against
+   0.17 V at 1481.2 ns). A probe of the original tree at ff_hot gives 1.545 V at
+   the same moment, hidden then under the limiter's 1.648 V, so it is not new. The
+   same event sets the row at ss_hot (1.248 V) and ff_cold (1.337 V). It needs a
+   discharge path for CP and CN in the integrator when the rail falls.
+
+Stress results
+   The stress bench's own command (``python3 tools/stress_run.py
+   benches/stress_overload.sp benches/stress_restart.sp benches/stress_wake.sp``,
+   ``STRESS_JOBS=2``) was run with the environment that signoff gives it, on
+   2026-12-21:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vce_max_v
+        - Highest npn
+        - lvmos_max_v
+        - Highest thin-oxide MOS
+        - CPU minutes (overload, restart, wake)
+      * - tt
+        - 1.326
+        - limiter output stage, restart part
+        - 1.245
+        - READY buffer (buf_4)
+        - 5.3, 5.7, 5.9
+      * - ss_cold
+        - 1.421
+        - limiter output stage, wake part
+        - 1.209
+        - BOOST_LV buffer (buf_1)
+        - 5.2, 5.4, 5.8
+      * - ss_hot
+        - 1.248
+        - integrator pair at power-down
+        - 1.185
+        - READY buffer
+        - 4.5, 4.6, 5.3
+      * - ff_cold
+        - 1.337
+        - integrator pair at power-down
+        - 1.2965
+        - READY buffer, as EN and READY fall
+        - 5.0, 5.4, 5.9
+      * - ff_hot
+        - 1.548
+        - integrator pair at power-down (limiter units 1.159, TIA followers 1.460)
+        - 1.286
+        - BOOST_LV buffer
+        - 4.8, 5.0, 5.1
+
+   Every part ran to its end at every corner. The lv_mos row holds at all five
+   corners, by 3.5 mV at ff_cold, where the kit's READY buffer sets it; the probe
+   of the third attempt had put buf_1 at 1.299 V there. The vce row holds except
+   at ff_hot, where the integrator pair sets it.
+
+   ``signoff sim signoff/cadlightfront.toml stress`` itself stopped at its
+   15-minute guard at ss_cold and ff_hot: the machine carried a load of 11 to 19
+   from other runs, so each ngspice got about half a core, and two parts at a
+   time and then the third took 25 to 27 minutes of wall time. A part needs 4.5 to
+   5.9 CPU minutes at any corner, so on free cores the bench takes about 6 minutes
+   with its three parts side by side and about 12 with two at a time.
