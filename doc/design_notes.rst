@@ -932,10 +932,9 @@ Receiver figures after the changes
    (``signoff sim signoff/cadlightfront.toml BENCH --corner CORNER``, 2026-12-21):
    the eye at ff_hot is 942 mV with no bit errors (949 mV before), 13.4 ps of
    duty-cycle distortion and 26.3 ps of jitter at the crossing, and 14.0 mA of
-   supply current. At tt, with the limiter changes and the first size of the
-   inverters, it was 1056.5 mV with no bit errors, the crossing at 42.9 % of the
-   swing, 12.2 ps of distortion and 32.6 ps of jitter (42 %, 14.3 ps and 34.9 ps
-   before). The wake deck at tt gives READY after 783.2 ns, an offset step of
+   supply current. At tt it is 1056.5 mV with no bit errors, the crossing at
+   42.9 % of the swing, 12.2 ps of distortion and 32.6 ps of jitter (42 %, 14.3 ps
+   and 34.9 ps before). The wake deck at tt gives READY after 783.2 ns, an offset step of
    0.047 mV and 0.47 mV after READY; the pd deck at ff_hot gives 0.66 uA. The
    overload deck gives 1.128 V (tt), 1.020 V (ss_cold), 1.154 V (ff_cold) and
    1.441 V (ff_hot, 1.471 V before), and at ss_hot its sweep no longer finds the
@@ -949,7 +948,7 @@ Integrator pair at power-down
    With the limiter mended, the highest npn Vce at ff_hot is 1.548 V, in the
    VREF-side units of the integrator's input pair, 6 ns after EN falls in
    darkness at the end of the overload part. The rail pull-down takes VDDSW from
-   2.6 V to 0.1 V in about 3 ns; the pair's common emitter falls with VDATA and
+   2.6 V to 0.1 V in about 3.5 ns; the pair's common emitter falls with VDATA and
    VREF, while the collector net CN, no longer fed, stays up (1.72 V against
    0.17 V at 1481.2 ns). A probe of the original tree at ff_hot gives 1.545 V at
    the same moment, hidden then under the limiter's 1.648 V, so it is not new. The
@@ -1007,9 +1006,12 @@ Stress results
    of the third attempt had put buf_1 at 1.299 V there. The vce row holds except
    at ff_hot, where the integrator pair sets it.
 
-   ``signoff sim signoff/cadlightfront.toml stress`` itself stopped at its
+   ``signoff sim signoff/cadlightfront.toml stress`` itself first stopped at its
    15-minute guard at ss_cold and ff_hot: the machine carried a load of 11 to 19
    from other runs, so each ngspice got about half a core, and two parts at a
-   time and then the third took 25 to 27 minutes of wall time. A part needs 4.5 to
-   5.9 CPU minutes at any corner, so on free cores the bench takes about 6 minutes
-   with its three parts side by side and about 12 with two at a time.
+   time and then the third took 25 to 27 minutes of wall time. Once the load fell
+   to about 4, ``STRESS_JOBS=2 signoff sim signoff/cadlightfront.toml stress
+   --corner ss_cold`` ran in 9.5 minutes (14.5 CPU minutes) and gave the figures
+   of the table. A part needs 4.5 to 5.9 CPU minutes at any corner, so on free
+   cores the bench takes about 6 minutes with its three parts side by side and
+   about 11 with two at a time.
