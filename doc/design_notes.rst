@@ -1011,7 +1011,7 @@ Stress results
    from other runs, so each ngspice got about half a core, and two parts at a
    time and then the third took 25 to 27 minutes of wall time. Once the load fell
    to about 4, ``STRESS_JOBS=2 signoff sim signoff/cadlightfront.toml stress
-   --corner ss_cold`` ran in 9.5 minutes (14.5 CPU minutes) and gave the figures
-   of the table. A part needs 4.5 to 5.9 CPU minutes at any corner, so on free
+   --corner ss_cold`` ran in 9.5 minutes (14.5 CPU minutes) and ``--corner
+   ff_hot`` in 8.9 minutes (13.6 CPU minutes), with the figures of the table. A part needs 4.5 to 5.9 CPU minutes at any corner, so on free
    cores the bench takes about 6 minutes with its three parts side by side and
    about 11 with two at a time.
