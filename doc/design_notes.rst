@@ -949,9 +949,11 @@ Transient stand-in for the extracted core
    2.16 GHz and raised the peaking from 1.76 to 3.1 dB (``signoff sim
    signoff/core.toml step --corner ss_cold``, 2026-12-21, and its scratch copy).
    The stand-in's peaking at ss_cold is therefore not a settled figure in either
-   direction. Because the stand-in does not measure the same quantity as the ac
-   bench, its rows at ss_cold are printed and hold nothing, and the core's zt and
-   bw rows stay open at ss_cold until the ac bench solves there.
+   direction, and the stand-in does not measure the same quantity as the ac
+   bench. On the project's extraction, with selft=0 put back, the warm-started ac
+   bench solves every light level at all five corners, ss_cold at 20 uA included
+   (``signoff sim signoff/core.toml ac``, 2026-12-21), so the stand-in, its
+   measurement and its rows were removed.
 
 Wake-up and offset runs after the warm start
 --------------------------------------------
