@@ -19,6 +19,14 @@ XMCB cascode_base VBN VSS VSS sg13_hv_nmos w=4u l=1u as=1p ad=1p ps=9u pd=9u
 * The bases sit 0.1 V below VDDSW. On VDDSW itself the cascodes ran 0.3 V forward
 * biased at the collector and the operating points at ss_cold and ff_cold failed.
 
+* pair collector discharge at power-down
+XDP VDDSW CP CP VSS sg13_hv_nmos w=10u l=0.45u as=2.6p ad=2.6p ps=20.5u pd=20.5u
+XDN VDDSW CN CN VSS sg13_hv_nmos w=10u l=0.45u as=2.6p ad=2.6p ps=20.5u pd=20.5u
+* When the rail falls the cascodes turn off, CP and CN are left near 1.7 V and the
+* pair's emitters fall under them (1.55 V across the pair at ff_hot). Each device
+* is off with its gate on its source in operation, and takes CP or CN down with
+* VDDSW once the rail is a threshold below them.
+
 * narrow transconductor, always on
 XN1 narrow_diode amp_p narrow_tail VSS sg13_hv_nmos w=20u l=10u as=5.2p ad=5.2p ps=42u pd=42u
 XN2 miller amp_n narrow_tail VSS sg13_hv_nmos w=20u l=10u as=5.2p ad=5.2p ps=42u pd=42u
