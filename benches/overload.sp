@@ -1,5 +1,11 @@
 operating points of the receiver from darkness to 200 uA of overload, narrow mode
-.include benches/supply.sp
+
+* The supplies and EN hold their dc values in the sweep and ramp in the transient
+* that gives its first point its starting values.
+VDDA VDDA 0 dc {vdd} pwl(0 0 50n {vdd})
+VDDD VDDD 0 dc {vddd} pwl(0 0 50n {vddd})
+IREFSET PREF 0 dc 50u pwl(0 0 50n 50u)
+.include benches/reference.sp
 
 * the leaf cells wired as in rx
 XBIAS VDDAP VDDDP 0 IREF EN BOOST_LV VDDSW VBN BOOST BOOSTB bias
@@ -15,9 +21,9 @@ XWOUTN OUTN 0 cparasitic c=15f
 COUTP OUTP 0 0.2p
 COUTN OUTN 0 0.2p
 
-VEN ENS 0 {vddd}
+VEN ENS 0 dc {vddd} pwl(0 0 100n 0 100.1n {vddd})
 REN ENS EN 50
-VBST BSTS 0 0
+VBST BSTS 0 dc 0 pwl(0 0 100n 0 100.1n {vddd} 1.5u {vddd} 1.5001u 0)
 RBST BSTS BOOST_LV 50
 IIN 0 IN dc 0
 
@@ -26,16 +32,24 @@ IIN 0 IN dc 0
 .option savecurrents
 
 
-* starting guesses for the bias logic with EN high, the rails and the loop; without
-* them Newton often fails in the logic's high-gain chains
-.nodeset v(xbias.enable)={vdd} v(xbias.enable_n)=0 v(xbias.en_left)=0 v(xbias.en_right)={vdd}
-.nodeset v(xbias.vbn_keep)={vdd} v(xbias.vbn_drop)=0 v(xbias.ready)={vdd} v(xbias.settled)={vdd}
-.nodeset v(xbias.ramp)=0 v(xbias.open)={vdd} v(xbias.open_n)=0 v(xbias.header_gate)=0
-.nodeset v(xbias.drain)=0 v(xbias.drain_n)={vdd} v(xbias.kick_n)={vdd} v(xbias.rail_low)=0
-.nodeset v(vddsw)={vdd-0.025} v(vbn)={0.832-0.39*(vdd-2.5)}
-.nodeset v(vdata)=1.5 v(vref)=1.5 v(e)=1.2 v(xinteg.vo)=1.5
 .control
 set num_threads=1
+
+* starting values from the ramped power-up in darkness, boost until 1.5 us
+* At 125 C the junction guess of ngspice's VBIC lies far above the circuit's
+* currents, so the sweep's first point starts from this transient's node values
+* with every npn13G2 off, in a deck that warm_start.py writes and source loads.
+save vbn
+stop when time = 2u
+tran 1n 2.1u 0 5n uic
+wrnodev start.ic
+listing e > elements.txt
+shell python3 $ROOT/tools/warm_start.py run.sp start.ic elements.txt warm.sp
+source warm.sp
+if $?warm_start = 0
+  echo "error: the deck with the starting values did not load"
+  quit 1
+end
 optran 1 1 1 0 10u 0
 
 * light ramps from darkness to 200 uA, each point starting from the last
