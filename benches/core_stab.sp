@@ -1,8 +1,14 @@
 extracted core in the receiver: offset loop and TIA stability, Tian's probe at INJ
-.include benches/supply.sp
 .include circuits/bias.sp
 .include circuits/integ.sp
 .include circuits/lim.sp
+
+* The supplies and EN hold their dc values in the ac analyses and ramp in the
+* transient that gives the operating points their starting values.
+VDDA VDDA 0 dc {vdd} pwl(0 0 50n {vdd})
+VDDD VDDD 0 dc {vddd} pwl(0 0 50n {vddd})
+IREFSET PREF 0 dc 50u pwl(0 0 50n 50u)
+.include benches/reference.sp
 
 * The core is the only cell of this configuration, so its next stages and the bias
 * come from their schematics, wired as in rx with the probe between integ and core
@@ -18,53 +24,63 @@ COUTN OUTN 0 0.2p
 
 VPROBE INJI INJC dc 0 ac 0
 IPROBE 0 INJC dc 0 ac 0
-VEN ENS 0 {vddd}
+VEN ENS 0 dc {vddd} pwl(0 0 100n 0 100.1n {vddd})
 REN ENS EN 50
-VBST BSTS 0 {vddd}
+VBST BSTS 0 dc {vddd} pwl(0 0 100n 0 100.1n {vddd} 1.5u {vddd} 1.5001u 0)
 RBST BSTS BOOST_LV 50
 IIN 0 IN dc 20u ac 0
 
-.nodeset v(xbias.enable)={vdd} v(xbias.enable_n)=0 v(xbias.en_left)=0 v(xbias.en_right)={vdd}
-.nodeset v(xbias.vbn_keep)={vdd} v(xbias.vbn_drop)=0 v(xbias.ready)={vdd} v(xbias.settled)={vdd}
-.nodeset v(xbias.ramp)=0 v(xbias.open)={vdd} v(xbias.open_n)=0 v(xbias.header_gate)=0
-.nodeset v(xbias.drain)=0 v(xbias.drain_n)={vdd} v(xbias.kick_n)={vdd} v(xbias.rail_low)=0
-.nodeset v(vddsw)={vdd-0.025} v(vbn)={0.832-0.39*(vdd-2.5)}
-.nodeset v(vdata)=1.5 v(vref)=1.5 v(e)=1.2 v(xinteg.vo)=1.5
+
 .control
 set num_threads=1
-optran 1 1 1 0 10u 0
-* The receiver's setting solves every point at tt and ss_cold on the extraction but
-* loses 20 uA in boost at ff_cold. Steps of 100 with 100 Newton iterations a step
-* solve ff_cold and tt, and tt in less time, but lose ss_cold. The supply tells
-* the slow corners apart.
-let supply = @vdda[dc]
-if supply > 2.45
-  option itl2=100 gminfactor=100
-else
-  option itl2=200 gminfactor=1e5
+
+* starting values from the ramped power-up, in boost at 1.4 us and in narrow
+* mode at 2 us
+* At 125 C the junction guess of ngspice's VBIC lies far above the circuit's
+* currents, so every solve starts from these node values with every npn13G2 off,
+* in decks that warm_start.py writes and source loads.
+save inji
+stop when time = 1.4u
+stop when time = 2u
+tran 1n 2.1u 0 5n uic
+wrnodev boost.ic
+resume
+wrnodev narrow.ic
+listing e > elements.txt
+shell python3 $ROOT/tools/warm_start.py run.sp boost.ic elements.txt boost.sp
+shell python3 $ROOT/tools/warm_start.py run.sp narrow.ic elements.txt narrow.sp
+source boost.sp
+if $?warm_start = 0
+  echo "error: the deck with the starting values did not load"
+  quit 1
 end
 
 * loop gain, boost then narrow
-* In narrow mode the current injection at INJ runs up to 20 GHz and also gives the
-* dummy's closed-loop response, which saves one solve a light level.
 foreach mode 1 0
-  foreach light 5u 20u 60u
-    if $mode = 0
-      alter vbst dc = 0
-      set stop = 2e10
-    else
-      set stop = 1e9
+  if $mode = 0
+    unset warm_start
+    source narrow.sp
+    if $?warm_start = 0
+      echo "error: the deck with the starting values did not load"
+      quit 1
     end
+    alter vbst dc = 0
+  end
+* gmin stepping from 1e-7 S a node, up to 200 Newton iterations a step, behind
+* the warm start
+  optran 1 1 1 0 10u 0
+  option itl2=200 gminfactor=1e5
+  foreach light 5u 20u 60u
     alter iin dc = $light
     alter iin acmag = 0
     alter vprobe acmag = 1
     alter iprobe acmag = 0
     set before = $curplot
-    ac dec 40 1e3 $stop
+    ac dec 40 1e3 1e9
     strcmp same $curplot $before
     set solved = 0
     if $same <> 0
-      if length(inji) > 240
+      if length(inji) = 241
         set solved = 1
       end
     end
@@ -76,7 +92,7 @@ foreach mode 1 0
     set vplot = $curplot
     alter vprobe acmag = 0
     alter iprobe acmag = 1
-    ac dec 40 1e3 $stop
+    ac dec 40 1e3 1e9
     strcmp same $curplot $vplot
     if $same = 0
       echo "error: no operating point for $light in mode $mode"
@@ -96,57 +112,57 @@ foreach mode 1 0
     let fck = fc/1e3
     echo "boost $mode light $light crossover_khz $&fck"
     echo "loop_pm_deg = $&pm"
-
-    * closed-loop peaking of the dummy at INJ
-    * The peak is taken over the samples from the 100 MHz reference on, so it is
-    * never below the reference and a flat response reads exactly 0 dB.
-    if $mode = 0
-      let response = db(abs(v(xcore.vdummy)))
-      let freq = real(frequency)
-      let first = 0
-      while freq[first] < 99.9e6
-        let first = first+1
-      end
-      let last = length(response)-1
-      let band = response[first,last]
-      let peaking = vecmax(band)-response[first]
-      echo "dummy light $light"
-      echo "tia_peaking_db = $&peaking"
-    end
   end
 end
 
-* closed-loop peaking of the signal TIA at IN, narrow mode
+* closed-loop peaking of the signal TIA at IN and of the dummy at INJ, narrow mode
+* The peak is taken over the samples from the 100 MHz reference on, so it is never
+* below the reference and a flat response reads exactly 0 dB.
 alter vbst dc = 0
 alter vprobe acmag = 0
-alter iprobe acmag = 0
-alter iin acmag = 1
 foreach light 5u 20u 60u
   alter iin dc = $light
-  set before = $curplot
-  ac dec 40 1e6 2e10
-  strcmp same $curplot $before
-  set solved = 0
-  if $same <> 0
-    if length(vdata) > 100
-      set solved = 1
+  foreach side 0 1
+    if $side = 0
+      alter iin acmag = 1
+      alter iprobe acmag = 0
+    else
+      alter iin acmag = 0
+      alter iprobe acmag = 1
     end
+    set before = $curplot
+    ac dec 40 1e6 2e10
+    strcmp same $curplot $before
+    set solved = 0
+    if $same <> 0
+      if length(vdata) > 100
+        set solved = 1
+      end
+    end
+    if $solved = 0
+      echo "error: no operating point for $light"
+      quit 1
+    end
+    if $side = 0
+      let response = db(abs(v(vdata)))
+    else
+      let response = db(abs(v(xcore.vdummy)))
+    end
+    let freq = real(frequency)
+    let first = 0
+    while freq[first] < 99.9e6
+      let first = first+1
+    end
+    let last = length(response)-1
+    let band = response[first,last]
+    let peaking = vecmax(band)-response[first]
+    if $side = 0
+      echo "signal light $light"
+    else
+      echo "dummy light $light"
+    end
+    echo "tia_peaking_db = $&peaking"
   end
-  if $solved = 0
-    echo "error: no operating point for $light"
-    quit 1
-  end
-  let response = db(abs(v(vdata)))
-  let freq = real(frequency)
-  let first = 0
-  while freq[first] < 99.9e6
-    let first = first+1
-  end
-  let last = length(response)-1
-  let band = response[first,last]
-  let peaking = vecmax(band)-response[first]
-  echo "signal light $light"
-  echo "tia_peaking_db = $&peaking"
 end
 .endc
 .end
