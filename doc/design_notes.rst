@@ -1305,6 +1305,17 @@ Integrator pair at power-down
    same event sets the row at ss_hot (1.248 V) and ff_cold (1.337 V). It needs a
    discharge path for CP and CN in the integrator when the rail falls.
 
+   An sg13_hv nmos (10 um by 0.45 um) now joins each of CP and CN to VDDSW, with
+   its gate on the collector net. In operation the gate sits on the source, about
+   0.9 V below VDDSW, so it is off; when the rail falls a threshold below the
+   collector net, it conducts and takes the net down with VDDSW. A diode-connected
+   npn13G2 would do the same, but would hold its emitter junction 0.9 V in reverse
+   for as long as the receiver runs. With the nmos the stress bench gave 1.460 V at
+   ff_hot, set by the signal TIA's follower under 200 uA, the level that the
+   overload row also shows (``signoff sim signoff/cadlightfront.toml stress
+   --corner ff_hot``, 2026-12-21, 13 CPU minutes with the three parts side by
+   side).
+
 Stress results
    The stress bench's own command (``python3 tools/stress_run.py
    benches/stress_overload.sp benches/stress_restart.sp benches/stress_wake.sp``,
