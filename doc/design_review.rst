@@ -8,7 +8,8 @@ last column names the run and gives the state of the first transistor cut; rows
 still open are listed in ``signoff/pending``. Results are on the schematic. R1 to R10
 come from a review of the first cut, and N1 to N4 from a review of the changed
 integrator, which got only the specification and the changed part of the plan and
-worked its cases by hand.
+worked its cases by hand. R11 to R17 come from a review of the corners work, and
+C1 to C5 from a review of the plan's change that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +250,121 @@ worked its cases by hand.
      - A larger narrow mirror (8 um by 20 um) would bring it near 1.43 mV; not
        made.
      - offset bench: -1.71 mV at ff_hot (``signoff run signoff/cadlightfront.toml``, 2026-12-20), within the row and over the aim.
+   * - R11
+     - ngspice 45's VBIC starts every npn at Vbe = tVcrit from the nominal IS, so
+       at 125 C the start lies far above the circuit's currents. One npn13G2 with
+       ideal sources failed Newton in 13 of 18 cases at 110 and 125 C and solved
+       all 18 from zero junction voltages. The ac, stability and core ac decks
+       found no point at ss_hot and ff_hot.
+     - zt, bw, f_low, tia_peaking and loop_pm unmeasured at 125 C
+     - Every small-signal and sweep deck (ac, stab, core ac, core stab, overload)
+       first runs the ramped power-up as a transient and solves its points from
+       that transient's node values with every npn13G2 off (``tools/warm_start.py``).
+       The one-device case is a deck under ``tests/cases`` whose test runs it both
+       ways. The offset bench keeps its temperature sweep, because the same start
+       solved only 199 of its 200 runs.
+     - ``tests/test_npn_start.py`` (13 of 18 fail, 18 of 18 solve); every point of
+       the four decks at every corner, on the schematic and on the extraction
+       (CIRUN).
+   * - R12
+     - ``.ci/run`` took 192 CPU-minutes before the model and the flow, and the
+       stress command at ss_cold sat on its 15-minute guard.
+     - no landing on a 2-core machine
+     - The stall was a 5.16 GHz oscillation of the signal TIA, its overload clamp
+       on, into the limiter's input after the step from darkness to 200 uA at
+       ss_cold. 200 Ohm in series with each limiter input ends it. No saving was
+       found for the offset bench (three starts in the design notes).
+     - stress parts 4.5 to 5.9 CPU-minutes at every corner; CI time in the README
+       (CIRUN), still over its budget and open as ``ci-time``.
+   * - R13
+     - offset_after_ready 2.06 mV at ss_cold, because the slower header opening
+       leaves the loop less of the boost interval.
+     - project row missed
+     - The boost interval is 95 cycles instead of 85, within the margin that
+       wake_time had.
+     - wake bench at every corner (CIRUN); 0.34 mV at ss_cold and 863.7 ns to READY
+       (``signoff sim signoff/cadlightfront.toml wake --corner ss_cold``,
+       2026-12-20).
+   * - R14
+     - lv_mos 1.32 V at ff_cold. The third recorded attempt, sg13_hv input
+       inverters in the bias block, was never put into the design.
+     - lv_mos missed
+     - The bias block's EN and BOOST_LV input inverters are sg13_hv devices of
+       4 um by 2 um. At the clock gate's 2 um by 1 um the restart part stopped at
+       ss_cold with a time step too small.
+     - stress bench at every corner (CIRUN).
+   * - R15
+     - vce 1.65 V at ff_hot in the limiter's first stage after a 1 ns step from
+       darkness to 200 uA while on.
+     - vce missed
+     - The first stage's cascode bases are held at most two diode drops above
+       its common emitter. Behind that figure the integrator pair reached 1.55 V
+       at power-down, so an sg13_hv nmos now takes each pair collector down with
+       the rail.
+     - stress bench at every corner (CIRUN); 1.460 V at ff_hot in the signal TIA's
+       follower under 200 uA (``signoff sim ... stress --corner ff_hot``,
+       2026-12-21).
+   * - R16
+     - zt was held on the extraction nowhere, signoff's extraction drops the
+       schematic's selft=0, and the boost margin on the extraction was 59.3 degrees
+       at ff_cold.
+     - zt and loop_pm on the drawn core unproven
+     - ``signoff/core.toml`` signs off on the project's netlist, signoff's
+       extraction with selft=0 appended to every npn13G2 (``tools/selft.py``), and
+       holds zt and bw (locked), tia_peaking and loop_pm at every corner and the
+       eye and its bit errors at tt on it, with the next stages from their
+       schematics.
+     - core configuration (CIRUN).
+   * - R17
+     - ``make typical`` printed no offset row, and the README gave a worst zt that
+       its named run did not print.
+     - the first command hides the central figure
+     - ``make typical`` adds the nominal offset at 5 and 50 uA to its table. Every
+       worst figure of the README comes from the run it names.
+     - TYPICALRUN
+   * - C1
+     - A stand-in in the receiver's configuration would measure the schematic, and
+       the receiver's zt and bw rows said "extracted core" while running the
+       schematic.
+     - zt and bw on the wrong netlist
+     - The core's ac bench solves every point on the project's extraction, so no
+       stand-in runs. The receiver's zt and bw rows say that they run on the
+       core's schematic with its extraction's wire loads, and the specification's
+       zt and bw come from the core's configuration.
+     - core configuration, ac at every corner (CIRUN).
+   * - C2
+     - The offset sweep and stand-ins that each wake the receiver would take CI
+       past 240 CPU-minutes with the model and the flow.
+     - no landing on a 2-core machine
+     - No stand-in runs. Each warm-started deck runs one power-up for all its
+       light levels and modes. A transient stand-in for the core was built and
+       dropped (it read bw 18 to 28 % above the ac bench at tt), and so was a
+       light-step stand-in for f_low. No offset saving held on all 200 runs.
+     - README run-time table (CIRUN); ``ci-time`` open.
+   * - C3
+     - A settling figure cannot hold a 60-degree margin.
+     - a stability row passed by a figure that is not a margin
+     - loop_pm comes from Tian's probe in ``.ac`` at every corner on both netlists.
+       No settling figure is held.
+     - stability decks at every corner (CIRUN).
+   * - C4
+     - A light step never reaches the dummy TIA near its peak, and the dummy's
+       input carries about 0.1 pF more than the signal's.
+     - half a stability row unmeasured
+     - Both stability decks drive the dummy at INJ with its own AC current and
+       print its peaking beside the signal TIA's, and the row takes every printed
+       value.
+     - stability decks (CIRUN): the largest peaking is the dummy's, 0.015 dB at
+       ff_cold and 60 uA on the extraction.
+   * - C5
+     - A generator that restores selft=0 instance by instance misses the 68 ring
+       dummies, and a rewrite that lost couplings would still pass signoff's check
+       of half of Magic's capacitance.
+     - extraction figures moved by the rewrite
+     - ``tools/selft.py`` copies signoff's netlist as it is and appends selft=0 to
+       each of its 338 npn13G2 lines. Its tests show that only those tokens differ,
+       that the device count is the same, that every capacitor line is identical
+       with the same total, and that a missing or garbled input fails.
+     - ``tests/test_selft.py``; loop_pm at ff_cold, 60 uA, boost: 65.3 degrees on
+       signoff's netlist and 65.1 degrees on the project's (scratch copies of the
+       stability deck, 2026-12-20).
