@@ -240,8 +240,13 @@ C1 to C5 from a review of the plan's change that followed it.
        preamplifier output), which the narrow loop removes only after READY. No
        bench runs the wake-up with mismatch.
      - offset_after_ready and wake_offset with mismatch
-     - None yet. Open: a wake-up over mismatch samples.
-     - not covered
+     - None needed. ``make mismatch`` runs the wake-up over five mismatch
+       samples at tt and ss_cold, holding both wake offsets of every sample to
+       2 mV.
+     - wake over mismatch: offset_after_ready 0.39 to 1.28 mV at tt and 0.30 to
+       1.03 mV at ss_cold, wake_offset at most 0.53 mV (``signoff sim
+       signoff/mismatch.toml wake --corner tt,ss_cold --samples 5``, 2026-12-21,
+       on the tree before the stress work's limiter and bias changes).
    * - N4
      - Offset budget, by hand: the preamplifier gain is 5.8 at 125 C, not 8, and
        the narrow mirror (2 um by 10 um) adds 0.84 mV at three sigma, for about
