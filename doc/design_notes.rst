@@ -1017,9 +1017,8 @@ Wake-up over mismatch
         - 0.30 to 1.03
 
    The offset at READY spreads with a sigma of 0.71 mV at tt and 0.56 mV at
-   ss_cold, and the offset at 5 us with 0.52 and 0.39 mV, so most of the boost
-   path's offset is gone by READY. The largest offset after READY, 1.28 mV at tt
-   (sample 3), leaves 36 % of the 2 mV.
+   ss_cold, and the offset at 5 us with 0.52 and 0.39 mV. The largest offset
+   after READY, 1.28 mV at tt (sample 3), leaves 36 % of the 2 mV.
 
 Offset bench without the temperature sweep
    The offset bench reaches each sample's operating point by a temperature sweep
