@@ -87,6 +87,20 @@ def test_table_marks_a_miss(tmp_path):
     assert "3 row and corner pairs missed" in done.stderr
 
 
+def test_figures_after_an_aborted_analysis_are_a_failed_run(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    runs = tmp_path / "runs"
+    write_run(runs, "cold", "ac", ["bw_ghz = 1.5\nf_low_khz = 60\n"])
+    write_run(runs, "cold-stab", "stab", [
+        "doAnalyses: TRAN:  Timestep too small; time = 1.6e-07\ntran simulation(s) aborted\n"
+        "loop_pm_deg = 61.6\n"])
+    done = run(runs, limits, ["cold"])
+    lines = {line.split(" | ")[0].strip("| "): line for line in done.stdout.splitlines()}
+    assert "run failed" in lines["loop_pm"]
+    assert "61.6" not in lines["loop_pm"]
+
+
 @pytest.mark.parametrize("log, corners, message", [
     ("bw_ghz = fast\n", ["hot"], "not a number"),
     ("bw_ghz = 1.0\n", ["hot", "cold"], "no run for corner cold"),

@@ -24,7 +24,10 @@ def limits(paths):
     return rows
 
 
-ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+# an error line, or an analysis that ngspice gave up, after which a deck may go on
+# and print figures from a state that is not a solution
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"interrupted due to error", re.IGNORECASE)
 PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*) = (\S+)\s*$")
 
 
@@ -49,7 +52,7 @@ def figures(folder):
                     continue
                 with open(path, errors="replace") as handle:
                     for number, line in enumerate(handle, 1):
-                        if ERROR.match(line):
+                        if ERROR.search(line):
                             failed.add(bench)
                         match = PRINTED.match(line)
                         if not match:
