@@ -1020,6 +1020,19 @@ Wake-up over mismatch
    ss_cold, and the offset at 5 us with 0.52 and 0.39 mV. The largest offset
    after READY, 1.28 mV at tt (sample 3), leaves 36 % of the 2 mV.
 
+Crossed corners on the merged tree
+   ``make crossings`` on the tree with the warm start, the limiter, bias and
+   pair-discharge changes and 95 boost cycles (2026-12-21, 24 minutes, 31
+   CPU-minutes) met every row at all six crossings except one run. At ff devices
+   with wcs resistors and capacitors, -40 C and 2.625 V, the stability deck's
+   ramped power-up stopped at 158 ns with a time step too small at VDDSW. The
+   deck went on from the state it had reached, solved every point and printed
+   61.7 to 84.0 degrees, but signoff voids the run, and the crossings table had
+   shown those figures because it looked only for lines that begin with an error.
+   It now counts an aborted analysis as a failed run. The same kind of stop, in
+   the signal TIA's input device at 187 ns, ended one of the 200 warm-started
+   offset runs above. Its cause is not found, and the case is listed.
+
 Offset bench without the temperature sweep
    The offset bench reaches each sample's operating point by a temperature sweep
    from -40 C in 5 C steps, and its 200 runs took 83 of the 192 CPU-minutes of
