@@ -1031,7 +1031,7 @@ Crossed corners on the merged tree
    shown those figures because it looked only for lines that begin with an error.
    It now counts an aborted analysis as a failed run. The same kind of stop, in
    the signal TIA's input device at 187 ns, ended one of the 200 warm-started
-   offset runs above. Its cause is not found, and the case is listed.
+   offset runs (below). Its cause is not found, and the case is listed.
 
 Offset bench without the temperature sweep
    The offset bench reaches each sample's operating point by a temperature sweep
