@@ -1033,6 +1033,21 @@ Crossed corners on the merged tree
    the signal TIA's input device at 187 ns, ended one of the 200 warm-started
    offset runs (below). Its cause is not found, and the case is listed.
 
+Core decks at the cold corners after the stress changes
+   The core's ac and stability decks on the project's extraction solved every
+   point at all five corners on 2026-12-21 (``signoff sim signoff/core.toml ac
+   stab``), on the tree before the limiter's input resistors and cascode bias,
+   the bias block's sg13_hv input inverters and the pair discharge came in. In
+   ``.ci/run`` on a clean clone of 2d6b7f3, with those changes, the ac deck's
+   ramped power-up stopped at ss_cold at 176 ns with a time step too small in a
+   pair cell of the extraction (``xcore.x171``), and the stability deck found no
+   operating point at ss_cold for 5 uA in boost and at ff_cold for 20 uA in boost.
+   The receiver's decks on the schematic solved every point at every corner in
+   the same run. The changes were checked at the cold corners on the schematic
+   only, and the core's decks were not run on them before the clean-clone run.
+   Which of the three changes moves the extraction's cold solves is not known,
+   and the four rows stay open.
+
 Offset bench without the temperature sweep
    The offset bench reaches each sample's operating point by a temperature sweep
    from -40 C in 5 C steps, and its 200 runs took 83 of the 192 CPU-minutes of

@@ -269,8 +269,10 @@ C1 to C5 from a review of the plan's change that followed it.
        ways. The offset bench keeps its temperature sweep, because the same start
        solved only 199 of its 200 runs.
      - ``tests/test_npn_start.py`` (13 of 18 fail, 18 of 18 solve); every point of
-       the four decks at every corner, on the schematic and on the extraction
-       (CIRUN).
+       the receiver's ac, stability and overload decks at every corner (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21). On
+       the extraction the core's decks solved every point at every corner before
+       the limiter, bias and pair-discharge changes of R14 and R15, and since them
+       lose ss_cold and part of ff_cold, open.
    * - R12
      - ``.ci/run`` took 192 CPU-minutes before the model and the flow, and the
        stress command at ss_cold sat on its 15-minute guard.
@@ -279,17 +281,17 @@ C1 to C5 from a review of the plan's change that followed it.
        on, into the limiter's input after the step from darkness to 200 uA at
        ss_cold. 200 Ohm in series with each limiter input ends it. No saving was
        found for the offset bench (three starts in the design notes).
-     - stress parts 4.5 to 5.9 CPU-minutes at every corner; CI time in the README
-       (CIRUN), still over its budget and open as ``ci-time``.
+     - stress parts 4.5 to 5.9 CPU-minutes at every corner; 66.7 minutes and
+       439 CPU-minutes for ``.ci/run`` (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21), over its budget, open as
+       ``ci-time``.
    * - R13
      - offset_after_ready 2.06 mV at ss_cold, because the slower header opening
        leaves the loop less of the boost interval.
      - project row missed
      - The boost interval is 95 cycles instead of 85, within the margin that
        wake_time had.
-     - wake bench at every corner (CIRUN); 0.34 mV at ss_cold and 863.7 ns to READY
-       (``signoff sim signoff/cadlightfront.toml wake --corner ss_cold``,
-       2026-12-20).
+     - wake bench at every corner (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): offset_after_ready 0.33 to 0.56 mV,
+       wake_time 862.8 to 863.8 ns.
    * - R14
      - lv_mos 1.32 V at ff_cold. The third recorded attempt, sg13_hv input
        inverters in the bias block, was never put into the design.
@@ -297,7 +299,8 @@ C1 to C5 from a review of the plan's change that followed it.
      - The bias block's EN and BOOST_LV input inverters are sg13_hv devices of
        4 um by 2 um. At the clock gate's 2 um by 1 um the restart part stopped at
        ss_cold with a time step too small.
-     - stress bench at every corner (CIRUN).
+     - stress bench at every corner (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): 1.185 to 1.2965 V, the highest in
+       the kit's READY buffer at ff_cold.
    * - R15
      - vce 1.65 V at ff_hot in the limiter's first stage after a 1 ns step from
        darkness to 200 uA while on.
@@ -306,9 +309,8 @@ C1 to C5 from a review of the plan's change that followed it.
        its common emitter. Behind that figure the integrator pair reached 1.55 V
        at power-down, so an sg13_hv nmos now takes each pair collector down with
        the rail.
-     - stress bench at every corner (CIRUN); 1.460 V at ff_hot in the signal TIA's
-       follower under 200 uA (``signoff sim ... stress --corner ff_hot``,
-       2026-12-21).
+     - stress bench at every corner (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): 1.242 to 1.460 V, the highest in
+       the signal TIA's follower under 200 uA at ff_hot.
    * - R16
      - zt was held on the extraction nowhere, signoff's extraction drops the
        schematic's selft=0, and the boost margin on the extraction was 59.3 degrees
@@ -319,14 +321,17 @@ C1 to C5 from a review of the plan's change that followed it.
        holds zt and bw (locked), tia_peaking and loop_pm at every corner and the
        eye and its bit errors at tt on it, with the next stages from their
        schematics.
-     - core configuration (CIRUN).
+     - core configuration (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): LVS, pex and the layout fault pass, the eye
+       at tt is 1057 mV with no error, zt and bw hold at four corners; the cold
+       corners' operating points are open (R11).
    * - R17
      - ``make typical`` printed no offset row, and the README gave a worst zt that
        its named run did not print.
      - the first command hides the central figure
      - ``make typical`` adds the nominal offset at 5 and 50 uA to its table. Every
        worst figure of the README comes from the run it names.
-     - TYPICALRUN
+     - the table's offset lines were made from a ``signoff sim`` log of the offset
+       bench at tt (2026-12-21); ``make typical`` was not run again in full.
    * - C1
      - A stand-in in the receiver's configuration would measure the schematic, and
        the receiver's zt and bw rows said "extracted core" while running the
@@ -336,7 +341,7 @@ C1 to C5 from a review of the plan's change that followed it.
        stand-in runs. The receiver's zt and bw rows say that they run on the
        core's schematic with its extraction's wire loads, and the specification's
        zt and bw come from the core's configuration.
-     - core configuration, ac at every corner (CIRUN).
+     - core configuration (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): ac at four corners, ss_cold open (R11).
    * - C2
      - The offset sweep and stand-ins that each wake the receiver would take CI
        past 240 CPU-minutes with the model and the flow.
@@ -345,13 +350,14 @@ C1 to C5 from a review of the plan's change that followed it.
        light levels and modes. A transient stand-in for the core was built and
        dropped (it read bw 18 to 28 % above the ac bench at tt), and so was a
        light-step stand-in for f_low. No offset saving held on all 200 runs.
-     - README run-time table (CIRUN); ``ci-time`` open.
+     - README run-time table (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21); ``ci-time`` open.
    * - C3
      - A settling figure cannot hold a 60-degree margin.
      - a stability row passed by a figure that is not a margin
      - loop_pm comes from Tian's probe in ``.ac`` at every corner on both netlists.
        No settling figure is held.
-     - stability decks at every corner (CIRUN).
+     - stability decks (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): the receiver's at every corner, 69.6 to 88.1
+       degrees; the core's at three corners and part of ff_cold.
    * - C4
      - A light step never reaches the dummy TIA near its peak, and the dummy's
        input carries about 0.1 pF more than the signal's.
@@ -359,8 +365,9 @@ C1 to C5 from a review of the plan's change that followed it.
      - Both stability decks drive the dummy at INJ with its own AC current and
        print its peaking beside the signal TIA's, and the row takes every printed
        value.
-     - stability decks (CIRUN): the largest peaking is the dummy's, 0.015 dB at
-       ff_cold and 60 uA on the extraction.
+     - stability decks: 0.041 dB at most on the schematic (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21), and 0.015 dB
+       for the dummy at ff_cold and 60 uA on the extraction (``signoff sim
+       signoff/core.toml stab``, 2026-12-21, before the changes of R14 and R15).
    * - C5
      - A generator that restores selft=0 instance by instance misses the 68 ring
        dummies, and a rewrite that lost couplings would still pass signoff's check

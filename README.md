@@ -56,59 +56,94 @@ kit's PCells and passes the kit's DRC and LVS.
 integrator's pair runs at a constant 200 uA through npn cascodes into 2 kOhm loads. An
 always-on narrow transconductor drives the Miller node in both modes, and a boost
 transconductor, biased in both modes, joins it through a pmos switch on BOOSTB only in
-boost, so no bias point of the narrow path moves when BOOST falls. The limiter takes
-VREF on INP, so light drives OUTP above OUTN. The TIA output is its cascode collector,
-one Vbe above the follower that feeds the feedback resistor.
+boost, so no bias point of the narrow path moves when BOOST falls. An sg13_hv nmos on
+each pair collector, off in operation, takes it down with the rail at power-down. The
+limiter takes VREF on INP, so light drives OUTP above OUTN. Each limiter input has
+200 Ohm in series, which ends an oscillation of the signal TIA into the limiter under
+overload at ss_cold, and the first stage's cascode bases sit two diode drops above its
+common emitter. The TIA output is its cascode collector, one Vbe above the follower
+that feeds the feedback resistor. The sequencer holds boost for 95 cycles and READY
+follows 10 cycles later.
 
 ## Results
 
-The figures come from `signoff run signoff/cadlightfront.toml` as `.ci/run` ran it on a
-clean clone of cb49a4d on 2026-12-20, over the five corners of the specification (tt,
-ss_cold, ss_hot, ff_cold, ff_hot), unless a row says otherwise. The receiver's benches simulate the core's schematic with the wire loads of its
-extraction. The margin is taken at the worst corner against the limit, and the project
-aims at 20 % where the physics allows it. Rows that are not met, or not measured at every
-corner, are listed in `signoff/pending` with the reason.
+The figures come from `.ci/run` on a clean clone of 2d6b7f3 on 2026-12-21, with an
+empty HOME, over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold,
+ff_hot), unless a row says otherwise. The margin is taken at the worst corner against
+the limit, and the project aims at 20 % where the physics allows it. Rows that are not
+met, and parts not built yet, are listed in `signoff/pending` with the reason.
+
+The two configurations simulate different netlists. `signoff/cadlightfront.toml`
+simulates every block from its schematic, with the wire loads of the core's extraction
+in `circuits/rx.sp`. `signoff/core.toml` simulates the drawn core from the project's
+extracted netlist, which is signoff's extraction with the schematic's `selft=0` put back
+on every npn13G2 by `tools/selft.py`, and takes the bias block, the integrator and the
+limiter from their schematics. The specification's zt and bw are held on the extraction
+in the core's configuration, and the receiver's zt and bw rows give the schematic's
+figures beside them. The offset row stays on the schematic, as the specification asks.
+
+Every small-signal and sweep deck (ac, stab, overload and the core's ac and stab)
+solves its operating points from the receiver's own power-up. A transient with the
+supplies ramped over 50 ns gives every node's value, and the solve starts from those
+values with every npn13G2 off, because ngspice's VBIC starts each device's DC solve far
+above its current at 125 C (`tests/cases/npn_start`). The transient decks start the
+same way, and the offset bench reaches its point by a temperature sweep from -40 C.
+
+### Receiver, on the schematic
 
 | row | limit | worst corner and figure | range | margin |
 |---|---|---|---|---|
 | function_tt, function (bit errors) | 0 | 0 at every corner (eye bench, two PRBS-7 periods) | 0 | met |
-| eye, limiter output opening | at least 300 mV | 949 mV, ff_hot | 949 to 1140 mV | 216 % |
-| idd, supply current | at most 20 mA | 14.0 mA, ff_hot | 11.5 to 14.0 mA (12.6 mA at tt) | 30 % |
-| ipd, power-down current at 125 C | at most 10 uA | 0.68 uA, ff_hot | 0.075 to 0.68 uA | 93 % |
-| wake_time, EN to READY | at most 1000 ns | 783.8 ns, ss_hot | 782.8 to 783.8 ns | 21.6 % |
-| wake_offset, offset at READY against 5 us | at most 2 mV | 1.62 mV, ss_cold | 0.04 to 1.62 mV | 19 %, under the aim |
-| offset_after_ready (project row), largest offset READY to 5 us | at most 2 mV | 2.06 mV, ss_cold | 0.40 to 2.06 mV | missed, pending |
-| offset, mean and three sigma over 20 samples, 5 and 50 uA | within 2 mV | -1.71 mV, ff_hot, 50 uA | -1.71 to 1.23 mV | 14.5 %, under the aim |
-| zt, transimpedance at 100 MHz | at least 2 kOhm | 2.91 kOhm, tt | 2.91 to 3.21 kOhm at tt, ss_cold, ff_cold | 45 %; no operating point at ss_hot and ff_hot, pending |
-| bw, TIA bandwidth | at least 0.9 GHz | 1.75 GHz, ss_cold | 1.75 to 2.96 GHz at tt, ss_cold, ff_cold | 94 %; as zt, pending |
-| f_low, loop low cut-off | at most 100 kHz | 67.4 kHz, ff_cold | 35.2 to 67.4 kHz at tt, ss_cold, ff_cold | 33 %; as zt, pending |
-| tia_peaking, both TIAs | at most 1 dB | 0.041 dB, ff_cold | 0 to 0.041 dB where solved | 96 %; no operating point at ss_hot and ff_hot, pending |
-| loop_pm, boost and narrow | at least 60 degrees | 69.5 degrees, ff_cold, boost at 60 uA | 69.5 to 88.1 degrees where solved | 16 %, under the aim; no operating point at ss_hot and ff_hot, pending |
-| vce, highest npn Vce through the stress run | at most 1.5 V | 1.65 V, ff_hot, limiter under a 200 uA step | 1.34 to 1.35 V at tt, ss_hot and ff_cold, 1.65 V at ff_hot; ss_cold stopped at its 15-minute guard | missed, pending |
-| lv_mos, highest thin-oxide MOS voltage | at most 1.3 V | 1.32 V, ff_cold, BOOST_LV input inverter | 1.20 V (ss_hot) to 1.32 V; ss_cold as vce | missed, pending |
-| overload (project row), npn Vce at DC up to 200 uA | at most 1.5 V | 1.47 V, ff_hot | 1.02 to 1.47 V | 1.9 %, under the aim |
+| eye, limiter output opening | at least 300 mV | 942 mV, ff_hot | 942 to 1138 mV | 214 % |
+| idd, supply current at tt | at most 20 mA | 12.6 mA, tt | 11.5 to 14.0 mA over the corners | 37 % |
+| ipd, power-down current at 125 C | at most 10 uA | 0.66 uA, ff devices at 125 C | 0.074 to 0.66 uA | 93 % |
+| wake_time, EN to READY | at most 1000 ns | 863.8 ns, ss_hot | 862.8 to 863.8 ns | 13.6 %, under the aim |
+| wake_offset, offset at READY against 5 us | at most 2 mV | 0.19 mV, ss_cold | 0.03 to 0.19 mV | 91 % |
+| offset_after_ready (project row), largest offset READY to 5 us | at most 2 mV | 0.56 mV, ff_hot | 0.33 to 0.56 mV | 72 % |
+| offset, mean and three sigma over 20 samples, 5 and 50 uA | within 2 mV | -1.51 mV, ss_hot, 50 uA | -1.51 to 1.41 mV | 24 % |
+| zt, transimpedance at 100 MHz | at least 2 kOhm | 2.60 kOhm, ff_hot | 2.60 to 3.22 kOhm | 30 % |
+| bw, TIA bandwidth | at least 0.9 GHz | 1.58 GHz, ss_hot | 1.58 to 2.83 GHz | 76 % |
+| f_low, loop low cut-off | at most 100 kHz | 67.2 kHz, ff_cold | 18.0 to 67.2 kHz | 33 % |
+| tia_peaking, both TIAs | at most 1 dB | 0.041 dB, ff_cold | 0 to 0.041 dB | 96 % |
+| loop_pm, boost and narrow | at least 60 degrees | 69.6 degrees, ff_cold, boost at 60 uA | 69.6 to 88.1 degrees | 16 %, under the aim |
+| vce, highest npn Vce through the stress run | at most 1.5 V | 1.460 V, ff_hot, the signal TIA's follower under 200 uA | 1.242 to 1.460 V | 2.7 %, under the aim |
+| lv_mos, highest thin-oxide MOS voltage | at most 1.3 V | 1.2965 V, ff_cold, the kit's READY buffer | 1.185 to 1.2965 V | 0.3 %, under the aim |
+| overload (project row), npn Vce at DC up to 200 uA | at most 1.5 V | 1.44 V, ff_hot | 1.02 to 1.44 V | 4 %, under the aim |
 | noise (stretch), input-referred over 1 GHz | at most 200 nA | 107 nA, tt | tt only | 46 % |
-| tia_loop_pm (stretch), the signal TIA's own loop at 20 uA | none | 87.1 degrees, tt | 87.1 and 89.3 degrees (tt, ss_hot) | printed |
+| tia_loop_pm (stretch), the signal TIA's own loop at 20 uA | none | 86.7 degrees, tt | 86.7 and 88.3 degrees (tt, ss_hot) | printed |
 
-The overload, noise and tia_loop figures come from `signoff sim
-signoff/cadlightfront.toml overload noise tia_loop` on the same tree. The eye at tt has its
-zero crossing at 42 % of the swing, 14.3 ps of duty-cycle distortion and 34.9 ps of
-peak-to-peak jitter at the crossing (8.9 to 37.7 ps of distortion over the five corners, 37.7 ps at ss_cold). The limiter's own offset, outside the
-loop, is 1.41 mV sigma at tt over 20 samples (`signoff sim signoff/cadlightfront.toml
-lim --corner tt --samples 20`, before the integrator change, which does not touch the
-limiter).
+The eye at tt crosses at 43.7 % of its swing, with 10.7 ps of duty-cycle distortion and
+30.8 ps of peak-to-peak jitter at the crossing (6.6 to 17.4 ps of distortion over the
+five corners, 17.4 ps at ss_hot). The limiter's own offset, outside the loop, is
+1.41 mV sigma at tt over 20 samples (`signoff sim signoff/cadlightfront.toml lim
+--corner tt --samples 20`, 2026-12-20, before the limiter's input resistors and cascode
+bias changed). The wake-up over five mismatch samples at tt and ss_cold (`make
+mismatch`, 2026-12-21, before the stress work's limiter and bias changes) gave at most
+0.53 mV for wake_offset and at most 1.28 mV between READY and 5 us.
 
 The limiter output eye at tt is plotted in `doc/plots/eye_tt.png`, drawn by `python3
 tools/eye.py --plot` from the eye bench of a `make typical` run on 2026-12-20.
 
-The core's own configuration, `signoff/core.toml`, signs off the drawn core: DRC with
-no violation in the kit's deck (density and antenna rules aside), an LVS match of 297
-devices and 10 ports, and the extraction (1761 fF of wiring). The core measures
-37 997 um2. Its bw row, on the extraction loaded by its next stages, gives 1.72 to
-1.91 GHz at tt, 2.15 to 2.27 GHz at ff_cold and 1.44 GHz at ss_cold and 5 uA, and finds
-no operating point at ss_hot, ff_hot and ss_cold at 20 uA (`signoff run
-signoff/core.toml` after the core bench stopped counting the core's wire loads twice,
-2026-12-20). The layout fault (one pair emitter left open) is caught by LVS.
+### Core, on the project's extraction
+
+The core's configuration signs off the drawn core: DRC with no violation in the kit's
+deck (density and antenna rules aside), an LVS match of 297 devices and 10 ports, and
+the extraction (1761 fF of wiring). The core measures 37 997 um2. The layout fault (one
+pair emitter left open) is caught by LVS. At the cold corners the core's decks lost
+operating points once the limiter's input resistors and cascode bias, the bias block's
+sg13_hv inverters and the pair discharge came in: the ac deck's power-up stops at
+ss_cold, and the stability deck finds no point at ss_cold and from 20 uA at ff_cold.
+The same decks solved every point at all five corners just before those changes, with
+zt 2.67 to 3.22 kOhm, bw 1.43 to 2.27 GHz, peaking at most 0.015 dB and loop_pm 65.1 to
+88.1 degrees (`signoff sim signoff/core.toml ac stab`, 2026-12-21).
+
+| row | limit | worst corner and figure | range | margin |
+|---|---|---|---|---|
+| zt, transimpedance at 100 MHz | at least 2 kOhm | 2.63 kOhm, ff_hot, 60 uA | 2.63 to 3.09 kOhm at four corners | 32 %; no value at ss_cold, pending |
+| bw, TIA bandwidth | at least 0.9 GHz | 1.39 GHz, ss_hot, 5 uA | 1.39 to 2.27 GHz at four corners | 54 %; no value at ss_cold, pending |
+| tia_peaking (project row), both TIAs | at most 1 dB | 0 dB at tt, ss_hot and ff_hot | 0 dB | no value at ss_cold and ff_cold, pending |
+| loop_pm (project row), boost and narrow | at least 60 degrees | 70.6 degrees, ff_cold, boost at 5 uA | 70.6 to 88.1 degrees | 18 %, under the aim; no value at ss_cold and at ff_cold from 20 uA, pending |
+| eye and function_tt (project rows), at tt | at least 300 mV, 0 errors | 1057 mV and 0 errors, tt | tt only | 252 % |
 
 ### Crossed corners
 
@@ -116,11 +151,21 @@ signoff/core.toml` after the core bench stopped counting the core's wire loads t
 stability bench and the offset bench (without mismatch) at six crossings: ss at -40 C
 with 2.625 V, ff at 125 C with 2.375 V, ss devices with bcs passives and ff devices with
 wcs (both at their own supply and the temperature that is worse for them), and the MOS
-corner against the opposite hbt corner. On the tree before the integrator and header
-changes (2026-12-20), every figure that was measured met its row. The runs that failed
-were operating points at 125 C: the ac deck at all three crossings at 125 C, the
-stability deck at two of them and the power-down deck, which runs at 125 C everywhere,
-at two. It has not been run on the merged tree.
+corner against the opposite hbt corner. With the circuits and benches of 2d6b7f3 (2026-12-21) every row
+was met at every crossing, with one exception: at ff devices with wcs passives, -40 C
+and 2.625 V, the stability deck's ramped power-up stopped at 158 ns with a time step too
+small, so tia_peaking and loop_pm have no value there. That case is listed in
+`signoff/pending`.
+
+| row | limit | ss_cold_high | ff_hot_low | ss_passives_fast | ff_passives_slow | ss_mos_fast_hbt | ff_mos_slow_hbt |
+|---|---|---|---|---|---|---|---|
+| zt | at least 2 kOhm | 3.197 | 2.561 | 2.456 | 3.286 | 2.983 | 2.755 |
+| bw | at least 0.9 GHz | 1.96 | 2.017 | 1.945 | 1.954 | 1.968 | 1.955 |
+| offset | -2 to 2 mV | 0.0008 | -0.0016 | -0.0012 | 0.0005 | 0.0008 | -0.0011 |
+| f_low | at most 100 kHz | 59.96 | 30.78 | 24.95 | 68.34 | 63.79 | 27.32 |
+| ipd | at most 10 uA | 0.078 | 0.631 | 0.074 | 0.664 | 0.074 | 0.664 |
+| tia_peaking | at most 1 dB | 0.0095 | 0 | 0 | run failed | 0.0228 | 0 |
+| loop_pm | at least 60 deg | 74.78 | 76.61 | 77.48 | run failed | 70.54 | 82.51 |
 
 ## Use
 
@@ -130,8 +175,10 @@ at two. It has not been run on the merged tree.
     make crossings  # each block's shortest bench at six crossed corners, one table
 
 `make typical` makes a virtual environment under `build/venv` with the packages in
-`requirements.txt` and runs its benches side by side. `make corners` and `make mismatch`
-repeat the benches over the corners and over the fixed-seed mismatch run. `make model`
+`requirements.txt`, runs its benches side by side and adds the nominal offset at 5 and
+50 uA to its table. `make corners` repeats the benches over the corners, and `make
+mismatch` runs the offset bench and the pair deck over the fixed-seed mismatch run and
+the wake-up over five samples at tt and ss_cold (`signoff/mismatch.toml`). `make model`
 and `make sweeps` are not built yet and say so. CI runs `.ci/run`, which installs the
 Python packages the project imports and calls `make check`.
 
@@ -144,25 +191,29 @@ which CI prints.
 
 ## Bench run times
 
-Measured on this machine (8 cores, shared with other runs) on 2026-12-20, one ngspice
-thread per run, in `signoff run` or `signoff sim`.
+The table gives each bench's runs in `.ci/run` on a clean clone of 2d6b7f3 on
+2026-12-21, summed from each run's start and end, one ngspice thread per run (the
+stress parts run three at a time). signoff ran eight runs at once and the stress parts
+added their own, so the machine's 8 cores carried a load of 8 to 17, and these sums are
+higher than the CPU time of a run on a free core.
 
-| bench | runs | time per run |
-|---|---|---|
-| ac | 5 | 30 to 50 s where it solves |
-| stab | 5 | 3 to 5 min |
-| offset | 200 | 16 s at the cold corners, 50 to 80 s at tt and 125 C |
-| wake | 5 | 8 min |
-| eye | 5 | 8 min |
-| pd | 5 | 15 s |
-| stress | 5 | three parts side by side, about 6 min and 16 CPU-minutes |
-| overload, noise, tia_loop | 5, 1, 2 | under 30 s |
-| core DRC, LVS and extraction | 1 | about 4 min |
+| bench | runs | core-minutes, start to end | longest run |
+|---|---|---|---|
+| offset | 200 | 184 | 1.8 min |
+| stress (three parts a run) | 5 | 188 | 13 min a part |
+| wake | 5 | 79 | 17 min |
+| eye | 5 | 59 | 16 min |
+| stab | 5 | 25 | 8 min |
+| ac, overload, pd, noise, tia_loop | 18 | 12 | 1.7 min |
+| core ac, stab and eye on the extraction | 11 | CORECPU | CORELONG |
+| core DRC, LVS, extraction and layout fault | 1 | under 1 | 15 s |
 
-`.ci/run` took 54.3 minutes and 346 CPU-minutes on a clean clone of cb49a4d on 2026-12-20 (`time bash .ci/run`), over the 30 minutes and 200 CPU-minutes it must hold: the 200 offset runs took about 15 minutes of it on all eight cores, and the stress bench at ss_cold ran into its 15-minute guard. `make typical` took 17.5 minutes (28 CPU-minutes) on a loaded machine and then
-stopped with an error, because signoff read the 0.046 mV wake_offset at tt as a figure
-without its prefix; the wake bench now lists that figure as printed as it is, and
-`make typical` was not run again.
+`.ci/run` took 66.7 minutes and 439 CPU-minutes (`time bash .ci/run`) and ended with
+SIGNOFF OPEN for the receiver and SIGNOFF FAIL for the core, whose cold-corner
+operating points are now listed in `signoff/pending`. That is over the 30 minutes and
+160 CPU-minutes that CI must hold, and `ci-time` stays open. On a free machine a stress
+part takes 4.5 to 6 CPU-minutes and an offset run 8 s at the cold corners and 30 to
+40 s elsewhere.
 
 ## Documents
 
