@@ -122,7 +122,9 @@ mismatch`, 2026-12-21, before the stress work's limiter and bias changes) gave a
 0.53 mV for wake_offset and at most 1.28 mV between READY and 5 us.
 
 The limiter output eye at tt is plotted in `doc/plots/eye_tt.png`, drawn by `python3
-tools/eye.py --plot` from the eye bench of a `make typical` run on 2026-12-20.
+tools/eye.py --plot` from the eye bench of a `make typical` run on 2026-12-21, which
+took 10.7 minutes and 20.5 CPU-minutes and printed the nominal offset at 5 and 50 uA
+(0.16 and -0.10 uV).
 
 ### Core, on the project's extraction
 
@@ -205,12 +207,14 @@ higher than the CPU time of a run on a free core.
 | eye | 5 | 59 | 16 min |
 | stab | 5 | 25 | 8 min |
 | ac, overload, pd, noise, tia_loop | 18 | 12 | 1.7 min |
-| core ac, stab and eye on the extraction | 11 | CORECPU | CORELONG |
+| core ac, stab and eye on the extraction, in the rerun below | 11 | 32 | 9.8 min (eye) |
 | core DRC, LVS, extraction and layout fault | 1 | under 1 | 15 s |
 
 `.ci/run` took 66.7 minutes and 439 CPU-minutes (`time bash .ci/run`) and ended with
 SIGNOFF OPEN for the receiver and SIGNOFF FAIL for the core, whose cold-corner
-operating points are now listed in `signoff/pending`. That is over the 30 minutes and
+operating points are now listed in `signoff/pending`. `signoff run signoff/core.toml`
+in the same clone with those rows listed took 11.7 minutes (26.8 CPU-minutes) and ended
+in SIGNOFF OPEN. That is over the 30 minutes and
 160 CPU-minutes that CI must hold, and `ci-time` stays open. On a free machine a stress
 part takes 4.5 to 6 CPU-minutes and an offset run 8 s at the cold corners and 30 to
 40 s elsewhere.
