@@ -1045,8 +1045,13 @@ Core decks at the cold corners after the stress changes
    The receiver's decks on the schematic solved every point at every corner in
    the same run. The changes were checked at the cold corners on the schematic
    only, and the core's decks were not run on them before the clean-clone run.
-   Which of the three changes moves the extraction's cold solves is not known,
-   and the four rows stay open.
+   Two scratch copies of the tree ran the core's ac deck at ss_cold afterwards
+   (``signoff sim signoff/core.toml ac --corner ss_cold``, 2026-12-21). Without the
+   pair discharge it solved all three light levels (3.20 to 3.22 kOhm, 1.41 to
+   1.58 GHz), and so it did with the limiter and bias block of before and the
+   discharge kept (3.21 to 3.22 kOhm, 1.43 to 1.60 GHz). No single change is the
+   cause, and the stability deck was not run on either copy. The four rows stay
+   open.
 
 Offset bench without the temperature sweep
    The offset bench reaches each sample's operating point by a temperature sweep
