@@ -22,30 +22,27 @@ def netlist(path):
     return lines
 
 
+def matches(path, pattern, what):
+    """Every match of pattern at the start of a line of path; none at all is an error."""
+    with open(path) as handle:
+        found = [match for match in (re.match(pattern, line.strip()) for line in handle) if match]
+    if not found:
+        raise ValueError(f"no {what} in {path}")
+    return found
+
+
 def nodesets(path):
     values = []
-    with open(path) as record:
-        for line in record:
-            match = re.match(r"\.ic\s+(v\(\S+\))\s*=\s*(\S+)\s*$", line.strip())
-            if match:
-                if not math.isfinite(float(match.group(2))):
-                    raise ValueError(f"{match.group(1)} is {match.group(2)} in {path}")
-                values.append(f".nodeset {match.group(1)}={match.group(2)}")
-    if not values:
-        raise ValueError(f"no node values in {path}")
+    for match in matches(path, r"\.ic\s+(v\(\S+\))\s*=\s*(\S+)\s*$", "node values"):
+        if not math.isfinite(float(match.group(2))):
+            raise ValueError(f"{match.group(1)} is {match.group(2)} in {path}")
+        values.append(f".nodeset {match.group(1)}={match.group(2)}")
     return values
 
 
 def bipolars(path):
-    names = []
-    with open(path) as listing:
-        for line in listing:
-            match = re.match(r"\s*\d+\s*:\s*(q\S*)\s", line, re.IGNORECASE)
-            if match:
-                names.append(match.group(1).lower())
-    if not names:
-        raise ValueError(f"no bipolar devices in {path}")
-    return names
+    return [match.group(1).lower()
+            for match in matches(path, r"\d+\s*:\s*(q\S*)\s", "bipolar devices")]
 
 
 def main(argv=None):
