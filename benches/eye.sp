@@ -16,6 +16,10 @@ RCLK CLKS CLK 50
 .control
 set num_threads=1
 set xtrtol=7
+* The transient runs at a reltol of 5e-4, which takes 1.5 times fewer time points
+* than the configuration's 1e-4 and gave the same figures within 0.2 % at every
+* corner (design notes, transient tolerance). The stress parts keep 1e-4.
+option reltol=5e-4
 save v(outp) v(outn) i(vama) i(vamd) v(ready) v(vddd)
 tran 10p 1.51u 0 0.25n uic
 meas tran ia avg i(vama) from=1.2u to=1.5048u

@@ -16,6 +16,10 @@ IIN 0 IN dc 20u
 .control
 set num_threads=1
 set xtrtol=7
+* The transient runs at a reltol of 5e-4, which takes 1.5 times fewer time points
+* than the configuration's 1e-4 and gave the same figures within 0.2 % at every
+* corner (design notes, transient tolerance). The stress parts keep 1e-4.
+option reltol=5e-4
 save v(xtop.xrx.vdata) v(xtop.xrx.vref) v(ready) v(xtop.boost_lv) v(vddd)
 tran 0.2n 5.2u 0 5n uic
 let off = 1000*(v(xtop.xrx.vdata)-v(xtop.xrx.vref))

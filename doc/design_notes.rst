@@ -1435,3 +1435,54 @@ Stress results
    ff_hot`` in 8.9 minutes (13.6 CPU minutes), with the figures of the table. A part needs 4.5 to 5.9 CPU minutes at any corner, so on free
    cores the bench takes about 6 minutes with its three parts side by side and
    about 11 with two at a time.
+
+Stress figures against the simulator's tolerance
+   The stress parts run at the configuration's reltol of 1e-4, and their
+   thin-oxide figure moves with it. The overload part at tt read 1.2452 V at
+   1e-4, 1.2405 V at 3e-4 and 1.2360 V at 5e-4, and at ff_cold 1.2965 V at 1e-4
+   and 1.2987 V at 5e-5, while vce moved by under 3 mV (ngspice on the decks that
+   ``.ci/run`` wrote for 2d6b7f3, with ``option reltol`` set before the
+   transient, 2026-12-21). The peak is a kick of the kit's READY buffer a few
+   tens of picoseconds long, and a coarser time step clips it. A run at 3e-5
+   stopped at 126 ns with a time step too small in the signal TIA's input
+   device. From the trend, the settled figure at ff_cold lies near 1.300 V, so
+   the lv_mos row's 3.5 mV of margin there is within the simulator's error and
+   is not shown. The transient at 1e-3 stopped with a time step too small in the
+   overload part at tt, so the stress run cannot be made cheaper that way either.
+
+Transient tolerance of the wake and eye benches
+   The clock dominates the cost of every transient that runs the sequencer. While
+   the gated clock runs, each 8 ns cycle takes about 90 time points, because the
+   pulse's corners cut the step and the clock gate's 1 ns output edges are
+   followed at the configuration's reltol of 1e-4. The wake, eye and core eye
+   benches now run their transient at a reltol of 5e-4, which takes 1.5 times
+   fewer points (25 613 against 37 538 in the wake run at tt, 15 472 against
+   23 189 in the eye run). At 1e-3 the wake and eye decks stopped at ff_hot at 249
+   ns with a time step too small in the signal TIA's input device, so 5e-4 is
+   the loosest setting that ran at every corner. Against ``.ci/run`` on a clean
+   clone of 2d6b7f3 at 1e-4, the runs at 5e-4 (``signoff sim
+   signoff/cadlightfront.toml wake eye --corner CORNER``, 2026-12-21) gave at
+   every corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - largest difference over the five corners
+      * - wake_offset
+        - 0.0015 mV (0.18829 against 0.18680 mV at ss_cold)
+      * - offset_after_ready
+        - 0.0015 mV (0.34315 against 0.34161 mV at ss_cold)
+      * - wake_time
+        - 0.17 ns (863.93 against 863.76 ns at ss_hot)
+      * - eye
+        - 0.25 mV (1056.8 against 1056.5 mV at tt)
+      * - idd at tt
+        - 0.0002 mA
+      * - bit errors
+        - none at either setting
+      * - eye on the extracted core at tt
+        - 0.3 mV (1057.4 against 1057.1 mV, ``signoff sim signoff/core.toml eye``)
+
+   The stress parts keep 1e-4, because their thin-oxide figure is a short kick
+   that a coarser step clips (Stress figures against the simulator's tolerance).
