@@ -40,10 +40,15 @@ build/stim/eye_prbs7.sp: tools/prbs.py
 test: selft
 	SELFT_NETLIST=build/extracted/core.spice $(PYTHON) -m pytest -q tests
 
-CONFIGS := signoff/cadlightfront.toml signoff/core.toml
-
+# The core's configuration runs beside the receiver's on two of the cores, and each
+# log is printed once its run has ended.
 check: build selft test
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/check
+	signoff run signoff/core.toml -j 2 > build/check/core.log 2>&1 & core=$$!; \
+	  signoff run signoff/cadlightfront.toml -j $$(nproc) > build/check/cadlightfront.log 2>&1; receiver=$$?; \
+	  wait $$core; core=$$?; \
+	  cat build/check/cadlightfront.log build/check/core.log; \
+	  [ $$receiver -eq 0 ] && [ $$core -eq 0 ]
 
 # python packages that the post scripts import, in a virtual environment under build/
 VENV := build/venv
