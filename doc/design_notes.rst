@@ -1486,3 +1486,14 @@ Transient tolerance of the wake and eye benches
 
    The stress parts keep 1e-4, because their thin-oxide figure is a short kick
    that a coarser step clips (Stress figures against the simulator's tolerance).
+
+Stress parts after the longer boost interval
+   The 95-cycle boost interval (R13) moved READY from about 935 ns to 1016 ns
+   after the start of the stress parts, and their event times stayed where they
+   were. In ``.ci/run`` on a clean clone of 2d6b7f3 the wake part's 5 ns glitch at
+   1.0 us came before READY and restarted the wake-up, so READY never rose in
+   that part, and the overload part's darkness at 976 ns came during the hold,
+   40 ns before READY (read from the parts' waveforms at tt, ss_hot and
+   ff_cold). Both events now come at 1.1 us, the parts run 100 and 125 ns
+   longer, and each part stops with an error when READY has not risen by 1.1
+   us, so that a later change of the sequence cannot move an event silently.
