@@ -38,12 +38,14 @@ set num_threads=1
 * At 125 C the junction guess of ngspice's VBIC lies far above the circuit's
 * currents, so every solve starts from this transient's node values with every
 * npn13G2 off, in a deck that warm_start.py writes and source loads.
+* On the extraction at -40 C the solves from every device off failed where those
+* from the transient's own junction voltages hold, so below 0 C none is set off.
 save xrx.vdata
 stop when time = 2u
 tran 1n 2.1u 0 5n uic
 wrnodev start.ic
 listing e > elements.txt
-shell python3 $ROOT/tools/warm_start.py run.sp start.ic elements.txt warm.sp
+shell python3 $ROOT/tools/warm_start.py run.sp start.ic elements.txt warm.sp --off-from 0
 source warm.sp
 if $?warm_start = 0
   echo "error: the deck with the starting values did not load"

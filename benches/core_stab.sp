@@ -39,6 +39,8 @@ set num_threads=1
 * At 125 C the junction guess of ngspice's VBIC lies far above the circuit's
 * currents, so every solve starts from these node values with every npn13G2 off,
 * in decks that warm_start.py writes and source loads.
+* On the extraction at -40 C the solves from every device off failed where those
+* from the transient's own junction voltages hold, so below 0 C none is set off.
 save inji
 stop when time = 1.4u
 stop when time = 2u
@@ -47,8 +49,8 @@ wrnodev boost.ic
 resume
 wrnodev narrow.ic
 listing e > elements.txt
-shell python3 $ROOT/tools/warm_start.py run.sp boost.ic elements.txt boost.sp
-shell python3 $ROOT/tools/warm_start.py run.sp narrow.ic elements.txt narrow.sp
+shell python3 $ROOT/tools/warm_start.py run.sp boost.ic elements.txt boost.sp --off-from 0
+shell python3 $ROOT/tools/warm_start.py run.sp narrow.ic elements.txt narrow.sp --off-from 0
 source boost.sp
 if $?warm_start = 0
   echo "error: the deck with the starting values did not load"

@@ -51,3 +51,20 @@ def test_missing_file_fails(tmp_path):
     done, out = run(tmp_path, values="absent.ic")
     assert done.returncode != 0
     assert not out.exists()
+
+
+@pytest.mark.parametrize("temp, off", [("-40", False), ("0", True), ("125", True), (None, True)])
+def test_off_from(tmp_path, temp, off):
+    deck = open(os.path.join(CASE, "deck.sp")).read().splitlines()
+    if temp is not None:
+        deck.insert(1, f".temp {temp}")
+    (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
+    out = tmp_path / "warm.sp"
+    done = subprocess.run([sys.executable, TOOL, str(tmp_path / "deck.sp"), os.path.join(CASE, "start.ic"),
+                           os.path.join(CASE, "elements.txt"), str(out), "--off-from", "0"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = out.read_text().splitlines()
+    control = lines[lines.index(".control") + 1:lines.index(".endc")]
+    expected = ["alter @q.x1.qnpn13g2[off] = 1", "alter @q.x2.qnpn13g2[off] = 1"] if off else []
+    assert control == ["set warm_start"] + expected

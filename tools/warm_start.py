@@ -40,6 +40,14 @@ def nodesets(path):
     return values
 
 
+def temperature(lines):
+    for line in lines:
+        match = re.match(r"\.temp\s+(\S+)", line.strip(), re.I)
+        if match:
+            return float(match.group(1))
+    return 27.0
+
+
 def bipolars(path):
     return [match.group(1).lower()
             for match in matches(path, r"\d+\s*:\s*(q\S*)\s", "bipolar devices")]
@@ -51,11 +59,17 @@ def main(argv=None):
     parser.add_argument("values", help="node values written by wrnodev")
     parser.add_argument("elements", help="output of listing e")
     parser.add_argument("out")
+    parser.add_argument("--off-from", type=float, default=None, metavar="CELSIUS",
+                        help="set the npn13G2 off only at this temperature and above")
     args = parser.parse_args(argv)
     try:
-        lines = netlist(args.deck) + [".option copynodesets"] + nodesets(args.values)
+        deck = netlist(args.deck)
+        lines = deck + [".option copynodesets"] + nodesets(args.values)
         lines += [".control", "set warm_start"]
-        lines += [f"alter @{name}[off] = 1" for name in bipolars(args.elements)]
+        off = bipolars(args.elements)
+        if args.off_from is not None and temperature(deck) < args.off_from:
+            off = []
+        lines += [f"alter @{name}[off] = 1" for name in off]
         lines += [".endc", ".end"]
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
