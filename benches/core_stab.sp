@@ -41,10 +41,12 @@ set num_threads=1
 * in decks that warm_start.py writes and source loads.
 * On the extraction at -40 C the solves from every device off failed where those
 * from the transient's own junction voltages hold, so below 0 C none is set off.
+* Steps of at most 1 ns, about one gate delay of the bias logic. With 5 ns a single
+* step spanned the header's opening, and the transient stopped there at the cold corners.
 save inji
 stop when time = 1.4u
 stop when time = 2u
-tran 1n 2.1u 0 5n uic
+tran 1n 2.1u 0 1n uic
 wrnodev boost.ic
 resume
 wrnodev narrow.ic

@@ -39,9 +39,11 @@ set num_threads=1
 * At 125 C the junction guess of ngspice's VBIC lies far above the circuit's
 * currents, so the sweep's first point starts from this transient's node values
 * with every npn13G2 off, in a deck that warm_start.py writes and source loads.
+* Steps of at most 1 ns, about one gate delay of the bias logic. With 5 ns a single
+* step spanned the header's opening, and the transient stopped there at the cold corners.
 save vbn
 stop when time = 2u
-tran 1n 2.1u 0 5n uic
+tran 1n 2.1u 0 1n uic
 wrnodev start.ic
 listing e > elements.txt
 shell python3 $ROOT/tools/warm_start.py run.sp start.ic elements.txt warm.sp

@@ -38,10 +38,12 @@ set num_threads=1
 * At 125 C the junction guess of ngspice's VBIC lies far above the circuit's
 * currents, so every solve starts from these node values with every npn13G2 off,
 * in decks that warm_start.py writes and source loads.
+* Steps of at most 1 ns, about one gate delay of the bias logic. With 5 ns a single
+* step spanned the header's opening, and the transient stopped there at the cold corners.
 save inji
 stop when time = 1.4u
 stop when time = 2u
-tran 1n 2.1u 0 5n uic
+tran 1n 2.1u 0 1n uic
 wrnodev boost.ic
 resume
 wrnodev narrow.ic
