@@ -1031,7 +1031,8 @@ Crossed corners on the merged tree
    shown those figures because it looked only for lines that begin with an error.
    It now counts an aborted analysis as a failed run. The same kind of stop, in
    the signal TIA's input device at 187 ns, ended one of the 200 warm-started
-   offset runs (below). Its cause is not found, and the case is listed.
+   offset runs (below). The case was listed, and the entries that follow the
+   next one give its cause and mend.
 
 Core decks at the cold corners after the stress changes
    The core's ac and stability decks on the project's extraction solved every
@@ -1052,6 +1053,159 @@ Core decks at the cold corners after the stress changes
    discharge kept (3.21 to 3.22 kOhm, 1.43 to 1.60 GHz). No single change is the
    cause, and the stability deck was not run on either copy. The four rows stay
    open.
+
+Stops at the header opening
+   Probes of the two stopped power-ups, the core's ac deck at ss_cold and the
+   stability deck at the crossing of ff devices with wcs passives at -40 C and
+   2.625 V, saved every node and stopped as the decks did (176.2 and 157.8 ns).
+   Both stop at the same event. The settling delay's output has just begun to
+   rise, and within the next step the header driver, the rail pull-down and the
+   header gate switch in about 1 ns, while the transient was taking steps at its
+   5 ns limit. The device or node named (a pair cell, VDDSW) is on the switched
+   rail, where every node was still within 0.2 mV of VSS. Once that step failed,
+   no shorter step recovered, down to 6e-21 s. The ac probe ran through with steps
+   of at most 1 ns, and also with its stop time moved to 177 ns, which shortened
+   the step across the event. The probes also show the rail floating at the
+   opening. The pull-down is released by open_n while the header gate still has
+   to fall from VDDA to the header's threshold, and the 2 pF Miller capacitor
+   takes VDDSW 0.195 V below VSS at ss_cold and 0.175 V at the crossing for about
+   40 ns before it rises. Copies of the ac probe without the Miller capacitor, or
+   with 1 kOhm holding VDDSW, ran through.
+
+Rail held until the header conducts (first attempt)
+   The pull-down was driven by the header gate alone, with its pmos widened from 4
+   to 16 um so that it trips near the header's own threshold. VDDSW then stayed
+   within 2 mV of VSS, the pull-down let go 15 ns (ss_cold) and 27 ns (the
+   crossing) after the header began to conduct, and VDDSW reached 2 V within
+   0.4 ns of its former time with the same 17 and 19 mA peaks. On a scratch copy
+   of the tree (``signoff sim signoff/core.toml ac --corner ss_cold``, ``...
+   stab`` at ss_cold and ff_cold, ``signoff sim signoff/cadlightfront.toml ac
+   stab pd --corner ss_cold`` and ``signoff sim signoff/crossings.toml stab
+   --corner ff_passives_slow``, 2026-12-21) both power-ups ran through and the
+   crossing solved every point. The core's stability deck still found no point at
+   5 uA in boost at ss_cold and ff_cold, the core's ac deck none at 60 uA at
+   ss_cold, and the receiver's stability deck
+   at ss_cold, which had solved before, stopped at 175.8 ns at the same event
+   (``xinteg.amp_p``). A probe of that stop ran through with the pair discharge
+   taken out, with the limiter's cascode-base diodes taken out, or with steps of
+   at most 1 ns. The stop comes and goes with small changes anywhere on the rail,
+   as the two scratch copies of the entry above also showed, so the rail's float
+   is not its cause. The change was not kept, because the step limit of the third
+   attempt mends every stop without it, and it adds an overlap of the pull-down
+   and the header. The dip of VDDSW forward-biases the n-wells on the rail by
+   0.2 V at most, far below a diode drop.
+
+Cold solves from the transient's junction voltages (second attempt)
+   The stability deck's points at the cold corners fail in another way. Its
+   power-up runs through and the solve from the warm start fails. The 5 uA boost
+   point at ss_cold was solved alone from the deck's own starting values. With
+   every npn13G2 off, as the warm start sets them, dynamic and true gmin stepping
+   and source stepping failed, and so did Newton alone with gmin held at 1e-6 or
+   1e-9 S and 1000 iterations. From the same node values with no device off,
+   Newton solved it at once, with VDATA and VREF 0.7 uV apart and VDDSW as in
+   the transient. Taking out the pair discharge or the limiter's cascode-base
+   diodes did not help. The off start was made for 125 C, and on the extraction
+   at -40 C it is the start that fails. ``tools/warm_start.py`` now takes
+   ``--off-from``, a temperature below which no device is set off, and the core's
+   ac and stability decks give it 0 C. With the first attempt's bias block the
+   core's stability deck then solved every point at ss_cold (71.7 to 85.1
+   degrees, 0 dB) and ff_cold (65.1 to 84.4 degrees, at most 0.015 dB), and the
+   ac deck every light level at ss_cold (3.20 to 3.22 kOhm, 1.41 to 1.58 GHz),
+   on the scratch copy (``signoff sim signoff/core.toml ac stab --corner
+   ss_cold`` and ``... stab --corner ff_cold``, 2026-12-21). The receiver's decks
+   keep the off start, with which they solve at every corner.
+
+Steps of 1 ns in the power-up (third attempt)
+   The five decks that start from the ramped power-up (ac, stability, overload
+   and the core's ac and stability) now limit its steps to 1 ns, about one gate
+   delay of the bias logic, on the bias block as it was. The runs below are
+   ``signoff sim signoff/core.toml ac stab``, ``signoff sim
+   signoff/cadlightfront.toml ac stab pd`` and ``... overload``, each with
+   ``--corner CORNER -j 1``, on 2026-12-21.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - zt, core (kOhm)
+        - bw, core (GHz)
+        - Peaking, core (dB)
+        - loop_pm, core (deg)
+        - zt, receiver (kOhm)
+        - bw, receiver (GHz)
+        - Peaking, receiver (dB)
+        - loop_pm, receiver (deg)
+        - ipd (uA)
+        - overload (V)
+      * - tt
+        - 2.89 to 2.92
+        - 1.69 to 1.86
+        - 0
+        - 75.6 to 86.3
+        - 2.87 to 2.91
+        - 2.00 to 2.22
+        - 0.0014
+        - 80.7 to 86.4
+        - 0.20
+        - 1.128
+      * - ss_cold
+        - 3.20 to 3.22
+        - 1.41 to 1.58
+        - 0
+        - 71.7 to 85.1
+        - 3.20 to 3.22
+        - 1.69 to 1.93
+        - 0.0023
+        - 74.6 to 85.1
+        - 0.074
+        - 1.020
+      * - ss_hot
+        - 2.91 to 3.09
+        - 1.39 to 1.65
+        - 0
+        - 82.3 to 88.1
+        - 2.91 to 3.08
+        - 1.58 to 1.88
+        - 0
+        - 85.3 to 88.1
+        - 0.074
+        - 1.162
+      * - ff_cold
+        - 2.69
+        - 2.13 to 2.27
+        - 0.015
+        - 65.1 to 84.4
+        - 2.66
+        - 2.63 to 2.83
+        - 0.041
+        - 69.6 to 84.4
+        - 0.66
+        - 1.154
+      * - ff_hot
+        - 2.63 to 2.69
+        - 1.94 to 2.16
+        - 0
+        - 72.6 to 87.4
+        - 2.60 to 2.66
+        - 2.28 to 2.53
+        - 2.9e-5
+        - 76.9 to 87.4
+        - 0.66
+        - 1.441
+
+   Every point solved at every corner. The receiver's figures are those of
+   ``.ci/run`` on 2d6b7f3 within the last digit, f_low included (18.0 to
+   67.2 kHz), and the core's equal the first and second attempts' where both
+   solved, because the steps change only the starting values. The lowest margin
+   is the core's boost loop at ff_cold and 60 uA (65.1 degrees), as on the tree
+   before the stress changes. At the six crossings the ac and stability decks
+   (``signoff sim signoff/crossings.toml ac stab --corner CROSSING -j 1``,
+   2026-12-21) gave the figures of ``make crossings`` on 2d6b7f3 within the last
+   digit, and at ff devices with wcs passives the stability deck solved every
+   point, with 61.7 to 84.0 degrees and at most 0.042 dB. The core's stability
+   deck at ss_cold took 150 s against 135 s with steps of 5 ns, on a shared
+   machine. The four rows of the core and the crossing's case leave the pending
+   list.
 
 Offset bench without the temperature sweep
    The offset bench reaches each sample's operating point by a temperature sweep
