@@ -1020,6 +1020,28 @@ Wake-up over mismatch
    ss_cold, and the offset at 5 us with 0.52 and 0.39 mV. The largest offset
    after READY, 1.28 mV at tt (sample 3), leaves 36 % of the 2 mV.
 
+   The same runs on the merged tree, with the limiter, bias and pair-discharge
+   changes, the wake deck at a reltol of 5e-4 and the core decks' 1 ns steps
+   (``signoff sim signoff/mismatch.toml wake --corner tt,ss_cold --samples 5 -j
+   4``, 2026-12-21, 99 CPU-minutes for the twelve runs on a loaded machine):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - offset_step_mv
+        - offset_after_ready_mv
+      * - tt, 5 samples
+        - 0.06 to 0.38
+        - 0.26 to 0.95
+      * - ss_cold, 5 samples
+        - 0.12 to 0.54
+        - 0.20 to 0.69
+
+   The offset at READY spreads with a sigma of 0.49 mV at tt and 0.37 mV at
+   ss_cold, and the offset at 5 us with 0.38 and 0.29 mV. The largest offset
+   after READY, 0.95 mV at tt (sample 3), leaves 53 % of the 2 mV.
+
 Crossed corners on the merged tree
    ``make crossings`` on the tree with the warm start, the limiter, bias and
    pair-discharge changes and 95 boost cycles (2026-12-21, 24 minutes, 31
