@@ -1056,6 +1056,11 @@ Crossed corners on the merged tree
    offset runs (below). The case was listed, and the entries that follow the
    next one give its cause and mend.
 
+   ``make crossings`` on the tree with the power-up's 1 ns steps (2026-12-21, 24
+   minutes, 35 CPU-minutes beside other runs) met every row at all six crossings,
+   with no failed run. The thinnest figure is loop_pm at ff devices with wcs
+   passives, 61.65 degrees in boost at 60 uA, 2.7 % above the limit.
+
 Core decks at the cold corners after the stress changes
    The core's ac and stability decks on the project's extraction solved every
    point at all five corners on 2026-12-21 (``signoff sim signoff/core.toml ac
