@@ -86,8 +86,18 @@ Every small-signal and sweep deck (ac, stab, overload and the core's ac and stab
 solves its operating points from the receiver's own power-up. A transient with the
 supplies ramped over 50 ns gives every node's value, and the solve starts from those
 values with every npn13G2 off, because ngspice's VBIC starts each device's DC solve far
-above its current at 125 C (`tests/cases/npn_start`). The transient decks start the
-same way, and the offset bench reaches its point by a temperature sweep from -40 C.
+above its current at 125 C (`tests/cases/npn_start`). The power-up takes steps of at
+most 1 ns, and below 0 C the core's decks start with no npn13G2 off. The transient decks
+start the same way, and the offset bench reaches its point by a temperature sweep from
+-40 C.
+
+Every deck runs at a reltol of 1e-4, except the transients of the wake and eye benches
+and of the core's eye, which run at 5e-4. Those gave the figures of 1e-4 within 0.2 % at
+every corner, with 1.5 times fewer time points (design notes, transient tolerance).
+The stress parts keep 1e-4, and their thin-oxide figure still depends on it: at ff_cold
+the overload part read 1.2965 V at 1e-4 and 1.2987 V at 5e-5, so the lv_mos row's
+3.5 mV of margin there lies within the simulator's error and is not shown (design
+notes, stress figures against the simulator's tolerance).
 
 ### Receiver, on the schematic
 
