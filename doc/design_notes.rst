@@ -1076,6 +1076,44 @@ Offset bench without the temperature sweep
    The bench keeps its sweep from -40 C, with which every one of the 200 runs
    solved.
 
+   Scratch copies of the run decks, run with ngspice on 2026-12-21 with ``option
+   acct`` and ``set ngdebug``, showed where the time goes. A fresh solve is
+   dynamic gmin stepping with up to 400 Newton iterations a step, at 2.5 to 3 ms
+   an iteration. Its path from 1e-3 S a node down to the 1e-12 S of ``rshunt``
+   crosses two steep regions (ss_cold, 50 uA, sample 18). Near 2.6e-5 S the bias
+   block's header turns on and VDDSW rises from 0 to 2.36 V, and near 1e-7 S the
+   integrator's output leaves its rail as the offset loop closes. Steps fail there, each failed step spends
+   the whole iteration limit, and a fresh solve takes 3000 to 5400 iterations. In
+   the sweep, every point from the fourth on solves in about seven iterations, but
+   the second and third always fall back to a fresh solve, whatever the step (a
+   sweep of BOOST_LV in 1 mV steps does the same, and 1500 iterations at those
+   points did not converge). A run at tt or 125 C therefore makes three fresh
+   solves, 14430 iterations at ff_hot, 5 uA, sample 7, and a temperature point
+   costs about 0.25 s besides its iterations.
+
+   The attempts that followed, each on the schematic and counted over the runs
+   named:
+
+   - every npn13G2 ``off`` before the -40 C solve gave exactly the same iteration
+     counts as without (1313, 1075 and 2371 at 50, 100 and 200 iterations a step,
+     ff_cold, 5 uA, sample 7);
+   - 100 iterations a gmin step cut the -40 C solve of ff_cold, 5 uA, sample 7
+     from 4371 to 1075 iterations, but ss_cold, 50 uA, sample 18 found no
+     operating point (``signoff sim signoff/cadlightfront.toml offset --corner
+     ss_cold -j 1`` on a scratch copy, 39 of 40). 150 failed on that sample as
+     well, and 100 with ``nodedamping`` failed 3 of the 40 runs at ff_cold;
+   - 200 iterations a gmin step solved all 80 runs at the cold corners, but with
+     10 C steps the second point of tt, 5 uA, sample 16, a fresh solve at -23 C,
+     failed;
+   - larger steps let the second and third points converge in some runs (82.5 C
+     steps at ff_hot, 5 uA, sample 7: 1192 iterations in all) and not in others
+     (a single 60 C step from -40 C fell back to a fresh solve there), so no step size was taken;
+   - a second deck loaded with the cold solution as nodesets, as ``warm_start.py``
+     writes it, with true gmin stepping from 1e-8 S behind Newton, solved the
+     sweep of ff_hot, 5 uA, sample 7 from -40 C to 125 C in 382 iterations, but
+     started at -35 C with 10 C steps its first point failed, with and without
+     the npn13G2 off. It was not pursued further.
+
 Low cut-off from a light step
    Before the warm start solved the ac deck at 125 C, the wake deck was run on to
    7.7 us with a 1 uA light step at 5.2 us, and a fit of one exponential to the
