@@ -26,12 +26,12 @@ IIN 0 IN dc {iavg}
 set num_threads=1
 optran 1 1 1 0 10u 0
 
-* The temperature steps up to the corner's from near -40 C in 5 C steps, each point
-* starting from the last. A single solve converges on every sample at -40 C, but not
-* at 27 C or 125 C with fast devices, and neither does a ramp of VDDA. Each step
-* may take up to 400 Newton iterations, because a step that fails falls back to a
-* fresh solve.
-option itl2=400
+* the temperature climbs to the corner's from near -40 C in 5 C steps, each point
+* starting from the last, because a fresh solve converges on every sample when cold
+* but not at 27 C or 125 C. ngspice solves the first three points of the sweep
+* afresh, so the steps stay short to keep those three cold. a gmin step gets 200
+* newton iterations, since 100 and 150 left samples unsolved.
+option itl2=200
 let corner = $temp
 let steps = floor((corner+40)/5)
 let points = steps+1

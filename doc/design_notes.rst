@@ -1114,6 +1114,56 @@ Offset bench without the temperature sweep
      started at -35 C with 10 C steps its first point failed, with and without
      the npn13G2 off. It was not pursued further.
 
+   The bench now allows 200 iterations a gmin step in place of 400 and keeps
+   the 5 C steps, so the sweep's three fresh solves stay at -40 to -28 C, where
+   every sample has solved. Every run solved, and every offset agrees with the
+   bench's before to within 0.001 uV. The runs are ``signoff sim
+   signoff/cadlightfront.toml offset --corner CORNER -j 1`` (``-j 2`` for ff_cold
+   before) on 2026-12-21, one after the other on a machine shared with other
+   runs, and the CPU time is that of the whole command (``time``). The runs after
+   were made on a scratch copy of the tree whose deck differs from this one only
+   in its comments and, for the cold corners, which solve once at -40 C, in the
+   sweep's step.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Solved at 5 uA
+        - Solved at 50 uA
+        - CPU-minutes before
+        - CPU-minutes after
+      * - tt
+        - 20 of 20
+        - 20 of 20
+        - 32.4
+        - 20.3
+      * - ss_cold
+        - 20 of 20
+        - 20 of 20
+        - 7.6
+        - 4.4
+      * - ss_hot
+        - 20 of 20
+        - 20 of 20
+        - 36.2
+        - 29.0
+      * - ff_cold
+        - 20 of 20
+        - 20 of 20
+        - 7.9
+        - 4.5
+      * - ff_hot
+        - 20 of 20
+        - 20 of 20
+        - 46.1
+        - 27.9
+
+   The 200 runs took 86.1 CPU-minutes against 130.2, which is still far
+   from the 30 aimed at. A cheaper start needs either a fresh solve that does not
+   stall in the two steep regions or a sweep whose second and third points
+   continue from the first, and neither was found.
+
 Low cut-off from a light step
    Before the warm start solved the ac deck at 125 C, the wake deck was run on to
    7.7 us with a 1 uA light step at 5.2 us, and a fit of one exponential to the
