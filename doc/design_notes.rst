@@ -1766,3 +1766,29 @@ Stress parts after the longer boost interval
    ff_cold). Both events now come at 1.1 us, the parts run 100 and 125 ns
    longer, and each part stops with an error when READY has not risen by 1.1
    us, so that a later change of the sequence cannot move an event silently.
+
+CI time
+   ``.ci/run`` must end within 30 minutes and 160 CPU-minutes on 8 cores. On a
+   clean clone of 2d6b7f3 it took 66.7 minutes and 439 CPU-minutes, and on a clean
+   clone of 8a86d47, with an empty HOME (2026-12-21), 44.7 minutes and 332
+   CPU-minutes. Between the two runs:
+
+   - the wake, eye and core eye transients run at a reltol of 5e-4 (transient
+     tolerance, above), and 1e-3 stopped at ff_hot;
+   - the offset bench gives a gmin step 200 Newton iterations in place of 400
+     (offset bench without the temperature sweep, above), 86 against 130
+     CPU-minutes for its 200 runs on a shared machine;
+   - the core's configuration runs beside the receiver's in ``make check``, on
+     two cores, which shortens the wall time and not the CPU time;
+   - the stress parts run 100 and 125 ns longer, for their events after READY.
+
+   The stress parts cannot take a looser tolerance, because their lv_mos figure
+   moves with it (stress figures against the simulator's tolerance), and 1e-3
+   stopped the overload part at tt. While the gated clock runs, every 8 ns cycle
+   costs about 90 time points at 1e-4, and each part holds a whole wake-up.
+   Sharing out the CPU time by each bench's summed run times, the stress parts
+   take about 120 CPU-minutes, the offset bench about 90, the wake and eye benches
+   about 60 and the rest about 60. With eight runs at once on a cache of 8 MB the
+   same run costs about 1.5 times the CPU time it takes on a quiet machine (a
+   300 ns stress piece at tt, 31 s alone and 46 to 49 s with five copies beside
+   it). The row ``ci-time`` stays open.
