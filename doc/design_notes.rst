@@ -1790,5 +1790,5 @@ CI time
    take about 120 CPU-minutes, the offset bench about 90, the wake and eye benches
    about 60 and the rest about 60. With eight runs at once on a cache of 8 MB the
    same run costs about 1.5 times the CPU time it takes on a quiet machine (a
-   300 ns stress piece at tt, 31 s beside one other run and 46 to 49 s beside five
-   it). The row ``ci-time`` stays open.
+   300 ns stress piece at tt took 31 s beside one other run and 46 to 49 s
+   beside five copies of itself). The row ``ci-time`` stays open.
