@@ -67,7 +67,7 @@ follows 10 cycles later.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of 2d6b7f3 on 2026-12-21, with an
+The figures come from `.ci/run` on a clean clone of 8a86d47 on 2026-12-21, with an
 empty HOME, over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold,
 ff_hot), unless a row says otherwise. The margin is taken at the worst corner against
 the limit, and the project aims at 20 % where the physics allows it. Rows that are not
@@ -107,7 +107,7 @@ notes, stress figures against the simulator's tolerance).
 | eye, limiter output opening | at least 300 mV | 942 mV, ff_hot | 942 to 1138 mV | 214 % |
 | idd, supply current at tt | at most 20 mA | 12.6 mA, tt | 11.5 to 14.0 mA over the corners | 37 % |
 | ipd, power-down current at 125 C | at most 10 uA | 0.66 uA, ff devices at 125 C | 0.074 to 0.66 uA | 93 % |
-| wake_time, EN to READY | at most 1000 ns | 863.8 ns, ss_hot | 862.8 to 863.8 ns | 13.6 %, under the aim |
+| wake_time, EN to READY | at most 1000 ns | 863.9 ns, ss_hot | 862.9 to 863.9 ns | 13.6 %, under the aim |
 | wake_offset, offset at READY against 5 us | at most 2 mV | 0.19 mV, ss_cold | 0.03 to 0.19 mV | 91 % |
 | offset_after_ready (project row), largest offset READY to 5 us | at most 2 mV | 0.56 mV, ff_hot | 0.33 to 0.56 mV | 72 % |
 | offset, mean and three sigma over 20 samples, 5 and 50 uA | within 2 mV | -1.51 mV, ss_hot, 50 uA | -1.51 to 1.41 mV | 24 % |
@@ -117,19 +117,20 @@ notes, stress figures against the simulator's tolerance).
 | tia_peaking, both TIAs | at most 1 dB | 0.041 dB, ff_cold | 0 to 0.041 dB | 96 % |
 | loop_pm, boost and narrow | at least 60 degrees | 69.6 degrees, ff_cold, boost at 60 uA | 69.6 to 88.1 degrees | 16 %, under the aim |
 | vce, highest npn Vce through the stress run | at most 1.5 V | 1.460 V, ff_hot, the signal TIA's follower under 200 uA | 1.242 to 1.460 V | 2.7 %, under the aim |
-| lv_mos, highest thin-oxide MOS voltage | at most 1.3 V | 1.2965 V, ff_cold, the kit's READY buffer | 1.185 to 1.2965 V | 0.3 %, under the aim |
+| lv_mos, highest thin-oxide MOS voltage | at most 1.3 V | 1.2964 V, ff_cold, the kit's READY buffer | 1.184 to 1.2964 V | 0.3 %, under the aim and within the simulator's error |
 | overload (project row), npn Vce at DC up to 200 uA | at most 1.5 V | 1.44 V, ff_hot | 1.02 to 1.44 V | 4 %, under the aim |
 | noise (stretch), input-referred over 1 GHz | at most 200 nA | 107 nA, tt | tt only | 46 % |
 | tia_loop_pm (stretch), the signal TIA's own loop at 20 uA | none | 86.7 degrees, tt | 86.7 and 88.3 degrees (tt, ss_hot) | printed |
 
-The eye at tt crosses at 43.7 % of its swing, with 10.7 ps of duty-cycle distortion and
-30.8 ps of peak-to-peak jitter at the crossing (6.6 to 17.4 ps of distortion over the
-five corners, 17.4 ps at ss_hot). The limiter's own offset, outside the loop, is
+The eye at tt crosses at 44.1 % of its swing, with 11.3 ps of duty-cycle distortion and
+32.3 ps of peak-to-peak jitter at the crossing (7.1 to 17.5 ps of distortion over the
+five corners, 17.5 ps at ss_hot). The limiter's own offset, outside the loop, is
 1.41 mV sigma at tt over 20 samples (`signoff sim signoff/cadlightfront.toml lim
 --corner tt --samples 20`, 2026-12-20, before the limiter's input resistors and cascode
-bias changed). The wake-up over five mismatch samples at tt and ss_cold (`make
-mismatch`, 2026-12-21, before the stress work's limiter and bias changes) gave at most
-0.53 mV for wake_offset and at most 1.28 mV between READY and 5 us.
+bias changed). The wake-up over five mismatch samples at tt and ss_cold (`signoff sim
+signoff/mismatch.toml wake --corner tt,ss_cold --samples 5`, as `make mismatch` runs it,
+2026-12-21, on the tree of this run but for the offset bench) gave at most 0.54 mV for
+wake_offset and at most 0.95 mV between READY and 5 us.
 
 The limiter output eye at tt is plotted in `doc/plots/eye_tt.png`, drawn by `python3
 tools/eye.py --plot` from the eye bench of a `make typical` run on 2026-12-21, which
@@ -145,8 +146,8 @@ pair emitter left open) is caught by LVS. The core's decks lost operating points
 cold corners once the limiter's input resistors and cascode bias, the bias block's
 sg13_hv inverters and the pair discharge came in. They solve every point at all five
 corners again, because their ramped power-up now takes steps of at most 1 ns and their
-solves below 0 C start with no npn13G2 off. The zt, bw, tia_peaking and loop_pm rows
-below come from `signoff sim signoff/core.toml ac stab --corner CORNER` on 2026-12-21.
+solves below 0 C start with no npn13G2 off. The rows below come from the same
+`.ci/run` as the receiver's, where the core's configuration ended in SIGNOFF PASS.
 
 | row | limit | worst corner and figure | range | margin |
 |---|---|---|---|---|
@@ -166,9 +167,10 @@ corner against the opposite hbt corner. With the circuits and benches of 2d6b7f3
 was met at every crossing, with one exception: at ff devices with wcs passives, -40 C
 and 2.625 V, the stability deck's ramped power-up stopped at 158 ns with a time step too
 small, so tia_peaking and loop_pm had no value there. With the power-up's steps held to
-1 ns the deck solves every point there, and the ac and stability decks give the
-figures of the table at all six crossings again (`signoff sim signoff/crossings.toml
-ac stab --corner CORNER`, 2026-12-21).
+1 ns the deck solves every point there. `make crossings` on the tree with those steps
+(2026-12-21, 24 minutes) met every row at all six crossings with no failed run, and
+gave the table below. The thinnest figure is loop_pm at ff devices with wcs passives,
+61.65 degrees, 2.7 % above the limit.
 
 | row | limit | ss_cold_high | ff_hot_low | ss_passives_fast | ff_passives_slow | ss_mos_fast_hbt | ff_mos_slow_hbt |
 |---|---|---|---|---|---|---|---|
@@ -204,31 +206,32 @@ which CI prints.
 
 ## Bench run times
 
-The table gives each bench's runs in `.ci/run` on a clean clone of 2d6b7f3 on
+The table gives each bench's runs in `.ci/run` on a clean clone of 8a86d47 on
 2026-12-21, summed from each run's start and end, one ngspice thread per run (the
-stress parts run three at a time). signoff ran eight runs at once and the stress parts
-added their own, so the machine's 8 cores carried a load of 8 to 17, and these sums are
-higher than the CPU time of a run on a free core.
+stress parts run three at a time). The receiver's configuration ran eight runs at once
+and the core's two beside it, so the machine's 8 cores carried a load of 8 to 18, and
+these sums are higher than the CPU time of the same runs on a quiet machine. The CPU
+column shares out the run's 332 CPU-minutes among the benches by those sums, so the few
+minutes of set-up, tests and layout checks are counted in with them.
 
-| bench | runs | core-minutes, start to end | longest run |
-|---|---|---|---|
-| offset | 200 | 184 | 1.8 min |
-| stress (three parts a run) | 5 | 188 | 13 min a part |
-| wake | 5 | 79 | 17 min |
-| eye | 5 | 59 | 16 min |
-| stab | 5 | 25 | 8 min |
-| ac, overload, pd, noise, tia_loop | 18 | 12 | 1.7 min |
-| core ac, stab and eye on the extraction, in the rerun below | 11 | 32 | 9.8 min (eye) |
-| core DRC, LVS, extraction and layout fault | 1 | under 1 | 15 s |
+| bench | runs | core-minutes, start to end | CPU-minutes, shared out | longest run |
+|---|---|---|---|---|
+| stress (three parts a run) | 5 | 187 | 122 | 13.6 min a corner |
+| offset | 200 | 136 | 89 | 1.4 min |
+| wake | 5 | 54 | 35 | 11.4 min |
+| eye | 5 | 40 | 26 | 10.1 min |
+| stab | 5 | 29 | 19 | 9.1 min |
+| ac, overload, pd, noise, tia_loop | 18 | 17 | 11 | 2.3 min |
+| core ac, stab and eye on the extraction | 11 | 47 | 31 | 11.0 min (eye) |
+| core DRC, LVS, extraction and layout fault | 1 | | counted above | 3.5 min (DRC) |
 
-`.ci/run` took 66.7 minutes and 439 CPU-minutes (`time bash .ci/run`) and ended with
-SIGNOFF OPEN for the receiver and SIGNOFF FAIL for the core, whose cold-corner
-operating points are now listed in `signoff/pending`. `signoff run signoff/core.toml`
-in the same clone with those rows listed took 11.7 minutes (26.8 CPU-minutes) and ended
-in SIGNOFF OPEN. That is over the 30 minutes and
-160 CPU-minutes that CI must hold, and `ci-time` stays open. On a free machine a stress
-part takes 4.5 to 6 CPU-minutes and an offset run 8 s at the cold corners and 30 to
-40 s elsewhere.
+`.ci/run` took 44.7 minutes and 332 CPU-minutes (`time bash .ci/run`) and ended with
+SIGNOFF OPEN for the receiver, whose open rows are the model and the sequencer's, and
+SIGNOFF PASS for the core. That is over the 30 minutes and 160 CPU-minutes that CI must
+hold, and `ci-time` stays open (design notes, CI time). The real-number model's bench
+at five corners is estimated at about 35 CPU-minutes (block runs of about 1.5
+CPU-minutes and one transistor wake-up of about 5 a corner), the sequencer's bench and
+reset test in Icarus at under 1, and the OpenROAD flow of the sequencer at about 5.
 
 ## Documents
 
