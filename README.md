@@ -163,14 +163,11 @@ solves below 0 C start with no npn13G2 off. The rows below come from the same
 stability bench and the offset bench (without mismatch) at six crossings: ss at -40 C
 with 2.625 V, ff at 125 C with 2.375 V, ss devices with bcs passives and ff devices with
 wcs (both at their own supply and the temperature that is worse for them), and the MOS
-corner against the opposite hbt corner. With the circuits and benches of 2d6b7f3 (2026-12-21) every row
-was met at every crossing, with one exception: at ff devices with wcs passives, -40 C
-and 2.625 V, the stability deck's ramped power-up stopped at 158 ns with a time step too
-small, so tia_peaking and loop_pm had no value there. With the power-up's steps held to
-1 ns the deck solves every point there. `make crossings` on the tree with those steps
-(2026-12-21, 24 minutes) met every row at all six crossings with no failed run, and
+corner against the opposite hbt corner. On the tree with the power-up's 1 ns steps
+(2026-12-21, 24 minutes) it met every row at all six crossings with no failed run, and
 gave the table below. The thinnest figure is loop_pm at ff devices with wcs passives,
-61.65 degrees, 2.7 % above the limit.
+61.65 degrees, 2.7 % above the limit. Before those steps the stability deck's power-up
+stopped there at 158 ns (design notes, core decks at the cold corners).
 
 | row | limit | ss_cold_high | ff_hot_low | ss_passives_fast | ff_passives_slow | ss_mos_fast_hbt | ff_mos_slow_hbt |
 |---|---|---|---|---|---|---|---|
