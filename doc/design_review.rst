@@ -263,35 +263,39 @@ C1 to C5 from a review of the plan's change that followed it.
        found no point at ss_hot and ff_hot.
      - zt, bw, f_low, tia_peaking and loop_pm unmeasured at 125 C
      - Every small-signal and sweep deck (ac, stab, core ac, core stab, overload)
-       first runs the ramped power-up as a transient and solves its points from
-       that transient's node values with every npn13G2 off (``tools/warm_start.py``).
+       first runs the ramped power-up as a transient, in steps of at most 1 ns,
+       and solves its points from that transient's node values with every npn13G2
+       off (``tools/warm_start.py``), except below 0 C in the core's decks, where
+       the extraction solves only with none off.
        The one-device case is a deck under ``tests/cases`` whose test runs it both
        ways. The offset bench keeps its temperature sweep, because the same start
        solved only 199 of its 200 runs.
      - ``tests/test_npn_start.py`` (13 of 18 fail, 18 of 18 solve); every point of
-       the receiver's ac, stability and overload decks at every corner (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21). On
-       the extraction the core's decks solved every point at every corner before
-       the limiter, bias and pair-discharge changes of R14 and R15, and since them
-       lose ss_cold and part of ff_cold, open.
+       the receiver's ac, stability and overload decks and of the core's ac and
+       stability decks at every corner (``.ci/run`` on a clean clone of 8a86d47, 2026-12-21); every point at six crossed
+       corners (``make crossings``, 2026-12-21).
    * - R12
      - ``.ci/run`` took 192 CPU-minutes before the model and the flow, and the
        stress command at ss_cold sat on its 15-minute guard.
      - no landing on a 2-core machine
      - The stall was a 5.16 GHz oscillation of the signal TIA, its overload clamp
        on, into the limiter's input after the step from darkness to 200 uA at
-       ss_cold. 200 Ohm in series with each limiter input ends it. No saving was
-       found for the offset bench (three starts in the design notes).
-     - stress parts 4.5 to 5.9 CPU-minutes at every corner; 66.7 minutes and
-       439 CPU-minutes for ``.ci/run`` (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21), over its budget, open as
-       ``ci-time``.
+       ss_cold. 200 Ohm in series with each limiter input ends it. The offset
+       bench takes 200 Newton iterations a gmin step in place of 400, the wake and
+       eye transients run at a reltol of 5e-4, and the core's configuration runs
+       beside the receiver's.
+     - no stress corner near its guard (13.6 minutes at most); 44.7 minutes and
+       332 CPU-minutes for ``.ci/run`` (``.ci/run`` on a clean clone of 8a86d47, 2026-12-21), down from 66.7 and 439, over its
+       budget, open as ``ci-time``.
    * - R13
      - offset_after_ready 2.06 mV at ss_cold, because the slower header opening
        leaves the loop less of the boost interval.
      - project row missed
      - The boost interval is 95 cycles instead of 85, within the margin that
        wake_time had.
-     - wake bench at every corner (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): offset_after_ready 0.33 to 0.56 mV,
-       wake_time 862.8 to 863.8 ns.
+     - wake bench at every corner (``.ci/run`` on a clean clone of 8a86d47, 2026-12-21): offset_after_ready 0.33 to 0.56 mV,
+       wake_time 862.9 to 863.9 ns; five mismatch samples at tt and ss_cold, at
+       most 0.95 mV (``signoff sim signoff/mismatch.toml wake``, 2026-12-21).
    * - R14
      - lv_mos 1.32 V at ff_cold. The third recorded attempt, sg13_hv input
        inverters in the bias block, was never put into the design.
@@ -299,8 +303,9 @@ C1 to C5 from a review of the plan's change that followed it.
      - The bias block's EN and BOOST_LV input inverters are sg13_hv devices of
        4 um by 2 um. At the clock gate's 2 um by 1 um the restart part stopped at
        ss_cold with a time step too small.
-     - stress bench at every corner (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): 1.185 to 1.2965 V, the highest in
-       the kit's READY buffer at ff_cold.
+     - stress bench at every corner (``.ci/run`` on a clean clone of 8a86d47, 2026-12-21): 1.184 to 1.2964 V, the highest in
+       the kit's READY buffer at ff_cold. At 5e-5 the same part read 1.2987 V, so
+       the margin lies within the simulator's error (design notes).
    * - R15
      - vce 1.65 V at ff_hot in the limiter's first stage after a 1 ns step from
        darkness to 200 uA while on.
@@ -309,8 +314,9 @@ C1 to C5 from a review of the plan's change that followed it.
        its common emitter. Behind that figure the integrator pair reached 1.55 V
        at power-down, so an sg13_hv nmos now takes each pair collector down with
        the rail.
-     - stress bench at every corner (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): 1.242 to 1.460 V, the highest in
-       the signal TIA's follower under 200 uA at ff_hot.
+     - stress bench at every corner (``.ci/run`` on a clean clone of 8a86d47, 2026-12-21), with its events after READY: 1.242
+       to 1.460 V, the highest in the signal TIA's follower under 200 uA at
+       ff_hot.
    * - R16
      - zt was held on the extraction nowhere, signoff's extraction drops the
        schematic's selft=0, and the boost margin on the extraction was 59.3 degrees
@@ -321,9 +327,9 @@ C1 to C5 from a review of the plan's change that followed it.
        holds zt and bw (locked), tia_peaking and loop_pm at every corner and the
        eye and its bit errors at tt on it, with the next stages from their
        schematics.
-     - core configuration (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): LVS, pex and the layout fault pass, the eye
-       at tt is 1057 mV with no error, zt and bw hold at four corners; the cold
-       corners' operating points are open (R11).
+     - core configuration (``.ci/run`` on a clean clone of 8a86d47, 2026-12-21): SIGNOFF PASS. zt 2.63 to 3.22 kOhm, bw
+       1.39 to 2.27 GHz, tia_peaking at most 0.015 dB and loop_pm 65.1 to 88.1
+       degrees at every corner, the eye at tt 1057 mV with no error.
    * - R17
      - ``make typical`` printed no offset row, and the README gave a worst zt that
        its named run did not print.
@@ -341,7 +347,7 @@ C1 to C5 from a review of the plan's change that followed it.
        stand-in runs. The receiver's zt and bw rows say that they run on the
        core's schematic with its extraction's wire loads, and the specification's
        zt and bw come from the core's configuration.
-     - core configuration (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): ac at four corners, ss_cold open (R11).
+     - core configuration (``.ci/run`` on a clean clone of 8a86d47, 2026-12-21): ac at every corner.
    * - C2
      - The offset sweep and stand-ins that each wake the receiver would take CI
        past 240 CPU-minutes with the model and the flow.
@@ -349,15 +355,16 @@ C1 to C5 from a review of the plan's change that followed it.
      - No stand-in runs. Each warm-started deck runs one power-up for all its
        light levels and modes. A transient stand-in for the core was built and
        dropped (it read bw 18 to 28 % above the ac bench at tt), and so was a
-       light-step stand-in for f_low. No offset saving held on all 200 runs.
-     - README run-time table (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21); ``ci-time`` open.
+       light-step stand-in for f_low. The offset bench's saving (R12) held on all
+       200 runs.
+     - README run-time table (``.ci/run`` on a clean clone of 8a86d47, 2026-12-21); ``ci-time`` open.
    * - C3
      - A settling figure cannot hold a 60-degree margin.
      - a stability row passed by a figure that is not a margin
      - loop_pm comes from Tian's probe in ``.ac`` at every corner on both netlists.
        No settling figure is held.
-     - stability decks (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21): the receiver's at every corner, 69.6 to 88.1
-       degrees; the core's at three corners and part of ff_cold.
+     - stability decks (``.ci/run`` on a clean clone of 8a86d47, 2026-12-21): the receiver's at every corner, 69.6 to 88.1
+       degrees, and the core's at every corner, 65.1 to 88.1 degrees.
    * - C4
      - A light step never reaches the dummy TIA near its peak, and the dummy's
        input carries about 0.1 pF more than the signal's.
@@ -365,9 +372,8 @@ C1 to C5 from a review of the plan's change that followed it.
      - Both stability decks drive the dummy at INJ with its own AC current and
        print its peaking beside the signal TIA's, and the row takes every printed
        value.
-     - stability decks: 0.041 dB at most on the schematic (``.ci/run`` on a clean clone of 2d6b7f3, 2026-12-21), and 0.015 dB
-       for the dummy at ff_cold and 60 uA on the extraction (``signoff sim
-       signoff/core.toml stab``, 2026-12-21, before the changes of R14 and R15).
+     - stability decks (``.ci/run`` on a clean clone of 8a86d47, 2026-12-21): 0.041 dB at most on the schematic, and 0.015 dB
+       for the dummy at ff_cold and 60 uA on the extraction.
    * - C5
      - A generator that restores selft=0 instance by instance misses the 68 ring
        dummies, and a rewrite that lost couplings would still pass signoff's check
