@@ -225,7 +225,9 @@ minutes of set-up, tests and layout checks are counted in with them.
 `.ci/run` took 44.7 minutes and 332 CPU-minutes (`time bash .ci/run`) and ended with
 SIGNOFF OPEN for the receiver, whose open rows are the model and the sequencer's, and
 SIGNOFF PASS for the core. That is over the 30 minutes and 160 CPU-minutes that CI must
-hold, and `ci-time` stays open (design notes, CI time). The real-number model's bench
+hold, and `ci-time` stays open (design notes, CI time). A second clean-clone run of
+9ed64bf, which changed only documents and comments, printed the same figures to the last
+digit in 39.7 minutes and 306 CPU-minutes. The real-number model's bench
 at five corners is estimated at about 35 CPU-minutes (block runs of about 1.5
 CPU-minutes and one transistor wake-up of about 5 a corner), the sequencer's bench and
 reset test in Icarus at under 1, and the OpenROAD flow of the sequencer at about 5.
