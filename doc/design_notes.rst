@@ -1792,3 +1792,43 @@ CI time
    same run costs about 1.5 times the CPU time it takes on a quiet machine (a
    300 ns stress piece at tt took 31 s beside one other run and 46 to 49 s
    beside five copies of itself). The row ``ci-time`` stays open.
+
+   The changes above count as the first attempt at the run time. The second attempt
+   (2026-12-21) went after the offset bench's three fresh solves at tt and 125 C.
+   The deck solved each sample once at -40 C, wrote that point's node voltages into
+   a second deck with every npn13G2 off, as ``warm_start.py`` does for the ac decks,
+   and solved there at the corner's temperature. Over the 200 runs (``signoff sim
+   signoff/cadlightfront.toml offset --samples 20 --at iavg=5e-6,50e-6 -j 8`` on a
+   scratch copy) every offset that solved agreed with the sweep's within 0.08 uV
+   (171 runs), and all 40 runs at tt solved, but 28 runs at ss_hot and ff_hot found
+   no operating point, and one at ss_cold failed because the cold solve had 100
+   iterations a gmin step. Sweeping the second deck from -40 C instead cost as much
+   as the old sweep (ss_hot, 5 uA, sample 1: 107 s against 47 s), because its second
+   and third points again fell back to fresh solves. Larger steps of the old sweep
+   cut that run to 28.5 s (10 C) and 31.8 s (16.5 C), but 10 C steps had failed on
+   one sample at tt before. None of this was taken.
+
+   The third attempt looked at the stress parts. On a copy of the tt run deck, 500
+   ns of the wake part took 94 s with the clock running and 17 s with CLK held
+   still, so the clock's edges cost five times the analog circuit's own time steps.
+   Edges of 400 ps and 1 ns in place of 100 ps saved 9 and 10 %, a bridge delay of 1
+   ns in place of 10 ps saved nothing, and the trapezoidal method saved 22 % (260 ns
+   records). The steps after each clock edge are limited by the truncation error of
+   the clock gate's own switching, not by the source's breakpoints. A part that
+   carries the restart part's glitches and then the wake part's wake-up and 5 ns
+   glitch replaces two parts with one. On a copy of the tt run deck that part ran to
+   2.22 us, raised READY at 1735 ns, and gave the two parts' figures exactly (vce
+   1.3259 V, lv_mos 1.2452 V) in 659 CPU-seconds beside three other runs. It holds
+   2.22 us of the two parts' 2.82 us, so a corner's stress run would fall from 4.5
+   to 3.9 us of simulated time, about 15 CPU-minutes over the five corners, while
+   its longest part grows from 1.675 to 2.22 us and lengthens CI's longest path. It
+   was not taken.
+
+   The run time stays out of reach without dropping part of what the rows hold. At
+   the rates measured in these runs, 250 to 300 CPU-seconds for each microsecond of
+   clocked transient at a reltol of 1e-4, the stress parts' 22.5 us need 95 to 110
+   CPU-minutes. The offset bench's 200 runs need at least 27 (one fresh solve of
+   about 8 s each), and the wake and eye transients and the stability, ac and core
+   decks took about 110 in the last CI run. That is over 200 CPU-minutes with every
+   saving above. The row ``ci-time`` stays open with the best run, 39.7 minutes and
+   306 CPU-minutes.
