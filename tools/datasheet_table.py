@@ -223,6 +223,8 @@ def table(folder, configs, pending, label):
              "",
              ]
     for cells in [heading] + body:
+        # a lone % would read as a section underline
+        cells = [f"\\{cell}" if cell and not any(ch.isalnum() for ch in cell) else cell for cell in cells]
         lines.append(f"   * - {cells[0]}")
         lines.extend(f"     - {cell}" if cell else "     -" for cell in cells[1:])
     return "\n".join(lines) + "\n"
