@@ -70,6 +70,7 @@ foreach light 5u 20u 60u
   let zk = zt100/1000
   let bw = fhigh/1e9
   let fl = flow/1e3
+  wrdata zt_{$light}.txt zt
   echo "light $light"
   echo "zt_kohm = $&zk"
   echo "bw_ghz = $&bw"

@@ -111,6 +111,7 @@ foreach mode 1 0
     meas ac phc find loopph when loopdb=0
     let pm = 180+phc
     let fck = fc/1e3
+    wrdata loop_{$mode}_{$light}.txt loopdb loopph
     echo "boost $mode light $light crossover_khz $&fck"
     echo "loop_pm_deg = $&pm"
   end

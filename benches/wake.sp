@@ -40,6 +40,7 @@ echo "offset_step_mv = $&step"
 echo "t_boost_ns = $&tb"
 echo "boost_offset_error_mv = $&bstep"
 echo "offset_end_mv = $&offend"
+wrdata wake.txt off v(ready)
 
 * worst offset after READY, not only at its two ends
 let absoff = abs(off)
