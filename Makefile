@@ -5,7 +5,7 @@ SIGNOFF_FLAGS ?=
 BENCHES := ac stab noise wake eye pd stress overload
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all build seq stim gds selft venv test check typical crossings corners mismatch core model sweeps clean
+.PHONY: all build seq stim gds selft venv test check typical crossings corners mismatch core plots datasheet model sweeps clean
 
 all: build
 
@@ -111,6 +111,25 @@ core: build selft
 	mkdir -p doc/plots
 	$(LAYOUT_PYTHON) layout/plot.py build/core/core.gds doc/plots/core.png
 	signoff run $(SIGNOFF_FLAGS) signoff/core.toml
+
+# datasheet curves, outside CI: the ac, stab and wake benches at tt and the eye at tt
+# and at ff_hot, the corner of the smallest opening in the last CI run
+PLOTS := build/plots
+
+plots: build venv
+	rm -rf $(PLOTS)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH"; export PATH; \
+	  signoff sim $(CONFIG) ac stab wake eye --corner tt -j 2 --out $(PLOTS)/tt && \
+	  signoff sim $(CONFIG) eye --corner ff_hot -j 1 --out $(PLOTS)/ff_hot
+	$(VENV)/bin/python3 tools/datasheet_plots.py --ac $(PLOTS)/tt/spec/ac/tt --stab $(PLOTS)/tt/spec/stab/tt \
+	  --wake $(PLOTS)/tt/spec/wake/tt --out doc/plots
+	$(VENV)/bin/python3 tools/eye.py --plot doc/plots/eye_tt.png $(PLOTS)/tt/spec/eye/tt
+	$(VENV)/bin/python3 tools/eye.py --plot doc/plots/eye_ff_hot.png $(PLOTS)/ff_hot/spec/eye/ff_hot
+
+# the datasheet's table from the values of the last make check
+RUN ?= make check
+datasheet:
+	$(PYTHON) tools/datasheet_table.py build/signoff --run "$(RUN)" --out doc/datasheet_table.rst
 
 model sweeps:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
