@@ -173,7 +173,7 @@ def plot(times, values, start, ui, first, count, delay_ns, path):
     import matplotlib.pyplot as plt
 
     origin = start + first * ui + delay_ns * 1e-9 - 0.5 * ui
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=120)
+    figure, axes = plt.subplots(figsize=(8, 4), dpi=100)
     for bit in range(count - 1):
         left = origin + bit * ui
         keep = (times >= left) & (times <= left + 2 * ui)
