@@ -132,10 +132,11 @@ signoff/mismatch.toml wake --corner tt,ss_cold --samples 5`, as `make mismatch` 
 2026-12-21, on the tree of this run but for the offset bench) gave at most 0.54 mV for
 wake_offset and at most 0.95 mV between READY and 5 us.
 
-The limiter output eye at tt is plotted in `doc/plots/eye_tt.png`, drawn by `python3
-tools/eye.py --plot` from the eye bench of a `make typical` run on 2026-12-21, which
-took 10.7 minutes and 20.5 CPU-minutes and printed the nominal offset at 5 and 50 uA
-(0.16 and -0.10 uV).
+The limiter output eye at tt and at ff_hot is plotted in `doc/plots/eye_tt.png` and
+`doc/plots/eye_ff_hot.png`, drawn by `python3 tools/eye.py --plot` from the eye runs of
+the clean-clone run of 9ed64bf. `make typical` draws `eye_tt.png` again from its own
+run. On 2026-12-21 it took 10.7 minutes and 20.5 CPU-minutes and printed the nominal
+offset at 5 and 50 uA (0.16 and -0.10 uV).
 
 ### Core, on the project's extraction
 
@@ -185,6 +186,8 @@ stopped there at 158 ns (design notes, core decks at the cold corners).
     make check      # builds from source, runs the tests and signoff run on both configurations
     make core       # draws the core, plots it and runs signoff/core.toml (DRC, LVS, extraction)
     make crossings  # each block's shortest bench at six crossed corners, one table
+    make plots      # the datasheet's curves: ac, stab, wake and eye at tt, eye at ff_hot
+    make datasheet  # the datasheet's table from the values of the last make check
 
 `make typical` makes a virtual environment under `build/venv` with the packages in
 `requirements.txt`, runs its benches side by side and adds the nominal offset at 5 and
@@ -234,5 +237,11 @@ reset test in Icarus at under 1, and the OpenROAD flow of the sequencer at about
 
 ## Documents
 
+`doc/datasheet.rst` is the datasheet. Its table, `doc/datasheet_table.rst`, is written
+by `tools/datasheet_table.py` from signoff's `spec/values.csv` of both configurations,
+and its curves by `tools/datasheet_plots.py` and `tools/eye.py`. Neither target runs in
+CI. The ac, stab and wake benches at tt took 12.9 minutes and 12.2 CPU-minutes one
+after another (`signoff sim signoff/cadlightfront.toml ac stab wake --corner tt -j 1`,
+2026-12-21), and `make plots` adds the eye at tt and at ff_hot.
 `doc/design_review.rst` holds the review of the plan with the run that covers each case.
 `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
