@@ -79,3 +79,9 @@ def test_short_line_fails():
     done = run("short")
     assert done.returncode == 1
     assert "expected 5 fields" in done.stderr
+
+
+def test_missing_configuration_fails():
+    done = run("runs", "--config", "nothing.toml")
+    assert done.returncode == 1
+    assert "no configuration nothing.toml" in done.stderr
