@@ -72,14 +72,14 @@ typical: build venv
 	  signoff sim $(CONFIG) offset --corner tt --samples 0 --at iavg=5e-6,50e-6 > build/typical/offset.log 2>&1; offset=$$?; \
 	  wait $$benches; status=$$?; cat build/typical/benches.log build/typical/offset.log; \
 	  [ $$status -eq 0 ] && [ $$offset -eq 0 ]
-	$(VENV)/bin/python3 tools/eye.py --plot doc/plots/eye_tt.png $(TYPICAL_RUN)/spec/eye/tt > /dev/null
+	$(VENV)/bin/python3 tools/eye.py --plot build/typical/eye_tt.png $(TYPICAL_RUN)/spec/eye/tt > /dev/null
 	{ cat $(TYPICAL_RUN)/spec/table.md; tail -n +3 $(OFFSET_RUN)/spec/table.md; } > build/typical/table.md
 	sed -n 's/^offset tt iavg=\([^:]*\): offset_mv=\([^,]*\),.*/| Offset at \1 A without mismatch, printed (the offset row takes 20 samples) | within 2 | \2 | mV | tt | | | printed |/p' \
 	  build/typical/offset.log > build/typical/offset.md
 	test $$(wc -l < build/typical/offset.md) -eq 2 || { echo "typical: no nominal offset at 5 and 50 uA" >&2; exit 1; }
 	cat build/typical/offset.md >> build/typical/table.md
 	@cat build/typical/table.md
-	@echo "table: build/typical/table.md, eye plot: doc/plots/eye_tt.png"
+	@echo "table: build/typical/table.md, eye plot: build/typical/eye_tt.png"
 
 # crossed corners, outside CI: each block's shortest bench (core ac, integrator
 # offset, limiter, bias pd) and the offset loop's stability bench

@@ -134,8 +134,8 @@ wake_offset and at most 0.95 mV between READY and 5 us.
 
 The limiter output eye at tt and at ff_hot is plotted in `doc/plots/eye_tt.png` and
 `doc/plots/eye_ff_hot.png`, drawn by `python3 tools/eye.py --plot` from the eye runs of
-the clean-clone run of 9ed64bf. `make typical` draws `eye_tt.png` again from its own
-run. On 2026-12-21 it took 10.7 minutes and 20.5 CPU-minutes and printed the nominal
+the clean-clone run of 9ed64bf. `make typical` draws its own eye into
+`build/typical/eye_tt.png`. On 2026-12-21 it took 10.7 minutes and 20.5 CPU-minutes and printed the nominal
 offset at 5 and 50 uA (0.16 and -0.10 uV).
 
 ### Core, on the project's extraction
