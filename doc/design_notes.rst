@@ -1832,3 +1832,15 @@ CI time
    decks took about 110 in the last CI run. That is over 200 CPU-minutes with every
    saving above. The row ``ci-time`` stays open with the best run, 39.7 minutes and
    306 CPU-minutes.
+
+Signal on VREF through the pairs it drives
+   The differential transimpedance at tt dips to 2.54 kOhm near 19 MHz and rises
+   to 2.94 kOhm near 180 MHz (20 uA, ``ac`` bench on a scratch copy of its tt run
+   deck with the node voltages written out, 2026-12-21). VDATA alone stays flat
+   at 3.0 kOhm, and the dummy TIA's output carries under 10 Ohm there, but VREF
+   carries up to 471 Ohm near 21 MHz. Besides its filter, VREF drives one side of
+   two differential pairs whose other side is VDATA, the integrator's input pair
+   and the limiter's first stage, and their common emitters follow VDATA. Which of
+   the two couples the signal in was not measured. The filter's capacitor shunts
+   it above about 100 MHz. The reference for bw and f_low is read at 20 MHz, at
+   the bottom of this dip. Every row is met with it, and it was not mended.
