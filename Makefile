@@ -5,7 +5,7 @@ SIGNOFF_FLAGS ?=
 BENCHES := ac stab noise wake eye pd stress overload
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all build seq stim gds selft venv test check typical crossings corners mismatch core model sweeps clean
+.PHONY: all build seq stim gds selft venv test check typical crossings corners mismatch core sequencer model sweeps clean
 
 all: build
 
@@ -111,6 +111,10 @@ core: build selft
 	mkdir -p doc/plots
 	$(LAYOUT_PYTHON) layout/plot.py build/core/core.gds doc/plots/core.png
 	signoff run $(SIGNOFF_FLAGS) signoff/core.toml
+
+# reset test and bench in Icarus, then the OpenROAD flow
+sequencer:
+	signoff sim $(CONFIG) seq seq_flow -j 2
 
 model sweeps:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
