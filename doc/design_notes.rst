@@ -93,6 +93,42 @@ Reset that never fired
    READY sat at half VDDD. The reset is now a combinational copy of EN, whose run
    at time zero gives the flops their reset.
 
+The entries below were met while taking ``rtl/seq.sv`` through the kit's OpenROAD
+flow with ``sh flow/seq/run.sh`` on 2026-12-21.
+
+Power grid with no room for its straps
+   The first floorplan had a core of 46 by 42 um, and the platform's grid stopped
+   the flow with PDN-0185, because its TopMetal1 straps start 13.6 um into the core
+   on a pitch of 75.6 um. The core is now 100.8 by 98.3 um (26 rows). The cells
+   take 1034 um2 after the clock tree and timing repair, and filler takes the rest.
+
+Clock pin against the supply ring
+   With 17.3 um between core and die the ring's via stacks reached the die edge,
+   and the router could not clear one Metal3 spacing violation between the clk pin
+   and VDD there. It ran past its nineteenth stubborn-tile pass before the run was
+   stopped. The core now sits 21.1 um from the die edge in x and 22.7 um in y, and
+   the router ends with no violation.
+
+Output delay inside the bound on EN
+   EN first had a bound of 2 ns to every endpoint. OpenSTA subtracts the 1.6 ns
+   output delay of BOOST and READY from that bound, so the path from EN through
+   one gate to READY had 0.4 ns and the finished layout missed it by 0.7 ps at the
+   slow corner. EN reaches the outputs through one gate and a buffer and the bias
+   takes about 150 ns to follow it, so the bound is now 4 ns, half a period.
+
+Power report with the clock held
+   A case analysis on the clk port while the clock was defined made
+   ``report_power`` crash, and ``set_power_activity -global -density 0`` crashed
+   it the same way. The power-down report now deletes the clock first, sets EN
+   and clk to 0, and gives the inputs and every flop output a density of 0.
+
+Density rules of the DRC deck
+   The kit's minimal deck with its density rules flags every layer's global
+   density and fill coverage on the block (15 violations), because a block has no
+   fill. Those rules are met by the chip's fill, so the flow's figure counts the
+   deck without them (``densityRules=false``) and prints the stock count beside
+   it.
+
 Limiter
 -------
 

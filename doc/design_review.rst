@@ -113,8 +113,9 @@ C1 to C5 from a review of the plan's change that followed it.
      - ipd row fails, unknown outputs
      - CLK gated by EN in the kit's clock-gate cell, outputs forced by the level of
        EN, reset taken from a combinational copy of EN.
-     - pd bench: 0.08 to 0.77 uA at 125 C. The reset test in Icarus and the flow's
-       power report are not built yet (pending).
+     - pd bench: 0.08 to 0.77 uA at 125 C. Reset test in Icarus: no unknown
+       output, clocked or not. Flow's power report with EN low: 0.054 uA from the
+       slow library at 125 C (``signoff sim ... seq seq_flow``, 2026-12-21).
    * - DR13
      - Follower collectors referred to the rail are worst at ff_hot.
      - vce row fails at ff_hot
