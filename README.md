@@ -179,12 +179,69 @@ stopped there at 158 ns (design notes, core decks at the cold corners).
 | tia_peaking | at most 1 dB | 0.0095 | 0 | 0 | 0.042 | 0.0228 | 0 |
 | loop_pm | at least 60 deg | 74.78 | 76.61 | 77.48 | 61.65 | 70.54 | 82.51 |
 
+### Sequencer, in Icarus and the kit's OpenROAD flow
+
+`rtl/seq.sv` counts rising edges of the gated 125 MHz clock. EN low clears every
+flop and forces BOOST high and READY low, with or without a clock. After EN rises, a
+two-flop synchroniser releases the counter, BOOST falls on the 98th rising edge and
+READY rises on the 108th (N_BOOST = 95, N_HOLD = 10).
+
+| test | source | figures |
+|---|---|---|
+| reset test | `tests/seq/reset_tb.sv` | unknown_outputs |
+| self-checking bench | `tests/seq/seq_tb.sv` | failures |
+| flow | `flow/seq/run.sh` | violations, slack_ns, ipd_seq_ua |
+
+The reset test starts two copies of `seq` from unknown state with EN low, one clocked
+and one with no clock, and samples BOOST and READY every nanosecond through
+power-down, a wake-up and power-down again. The bench drives `rx_model` under 20 uA
+through a normal wake-up, low glitches of 5, 20 and 100 ns on a ready receiver, high
+glitches of 30 and 300 ns in power-down, EN falling in boost, in the hold and after
+READY, no clock, a clock that starts with EN high, and a clock 1 % fast and 1 % slow.
+BOOST and READY are compared with the edge counts above every nanosecond once the
+expected level has held for 1 ns, and their edges are counted in each part, so a
+glitch between samples is caught. The offset VDATA - VREF must be within 2 mV at
+READY and within the wake_offset limit of its value at 5 us. `model/rx_model.sv` is
+not in the tree yet, so the bench runs on `tests/seq/rx_model_stand_in.sv`, which has
+the model's ports and the sequencer alone, and counts the offset check as failed.
+
+The flow takes `rtl/seq.sv` through the stock OpenROAD flow scripts (ORFS) for
+ihp-sg13g2, with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in
+every stage. The constraints (`flow/seq/constraint.sdc`) give an 8 ns clock with
+0.1 ns of uncertainty, a 5 % derate on cells and nets both ways, and 1.6 ns of output
+delay on BOOST and READY. EN is asynchronous, so its paths are bounded to 4 ns and
+have no hold check. The block is 143.0 by 143.6 um with a core of 100.8 by 98.3 um,
+and its cells take 1034 um2. Timing is read again on the routed layout, with the
+flow's own extraction at both corners. The power-down figure is the slow library's
+leakage at 125 C with EN and the clock held low, divided by its 1.08 V. The kit has
+no Liberty for fast devices at 125 C, where the transistor part of ipd is highest.
+
+The figures come from `signoff sim signoff/cadlightfront.toml seq seq_flow -j 2` on
+2026-12-21.
+
+| row | limit | figure | margin |
+|---|---|---|---|
+| seq_reset, unknown outputs after reset | at most 0 | 0 | met |
+| seq_bench, failed checks around the model | at most 0 | 1, the offset check on the stand-in | open |
+| seq_route, router, DRC and antenna violations | at most 0 | 0 (0, 0 and 0) | met |
+| seq_slack, worst setup and hold slack | at least 0 ns | 0.103 ns, hold at the fast corner | met |
+| power-down current of the sequencer (printed) | none | 0.054 uA, slow library at 125 C | printed |
+
+The worst setup slack is 1.39 ns at the slow corner, on the bounded path from EN to
+READY, and the worst hold slack at the slow corner is 0.40 ns. The DRC figure runs the
+kit's minimal deck without its density rules, because a block has no fill. With them
+the deck reports 15 density and coverage violations, one for each of those rules, which
+the chip's fill must meet. The logic fault (`tests/faults/seq_one_flop_sync.patch`,
+the counter started by the synchroniser's first flop) raised the bench's failures
+from 1 to 185.
+
 ## Use
 
     make typical    # whole receiver at tt on PRBS-7, 10 uA pp on 20 uA: eye plot and one table
     make check      # builds from source, runs the tests and signoff run on both configurations
     make core       # draws the core, plots it and runs signoff/core.toml (DRC, LVS, extraction)
     make crossings  # each block's shortest bench at six crossed corners, one table
+make sequencer  # the sequencer's reset test, its bench and its OpenROAD flow
 
 `make typical` makes a virtual environment under `build/venv` with the packages in
 `requirements.txt`, runs its benches side by side and adds the nominal offset at 5 and
@@ -196,8 +253,11 @@ Python packages the project imports and calls `make check`.
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim code model
 and `ivlng.so`, Icarus Verilog, Python 3 with numpy, pytest and matplotlib, KLayout's
-Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed
+Python module (`$PYTHON_EXE`) and its `klayout` command, OpenROAD, Yosys, the OpenROAD
+flow scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command. The sequencer's benches run alone with
+`sh tests/seq/run.sh`, and its flow with `sh flow/seq/run.sh`, which writes under
+`build/seq_flow`. `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 which CI prints.
 
@@ -229,8 +289,13 @@ hold, and `ci-time` stays open (design notes, CI time). A second clean-clone run
 9ed64bf, which changed only documents and comments, printed the same figures to the last
 digit in 39.7 minutes and 306 CPU-minutes. The real-number model's bench
 at five corners is estimated at about 35 CPU-minutes (block runs of about 1.5
-CPU-minutes and one transistor wake-up of about 5 a corner), the sequencer's bench and
-reset test in Icarus at under 1, and the OpenROAD flow of the sequencer at about 5.
+CPU-minutes and one transistor wake-up of about 5 a corner).
+
+The sequencer's benches are not in the run above. `signoff sim
+signoff/cadlightfront.toml seq seq_flow -j 2` took 2.7 minutes and 2.8 CPU-minutes on
+2026-12-21. The flow took almost all of it (2.3 CPU-minutes for the stages and 0.3 for
+the two DRC runs and the timing and power report). The reset test and the bench on the
+stand-in take under a second together.
 
 ## Documents
 
