@@ -39,9 +39,8 @@ module seq_tb;
     if (failures <= 40) $display("FAIL %0.3f ns, %s: %s", $realtime, part, message);
   endtask
 
-  // clock
-  // Edges stay on whole nanoseconds plus multiples of the half period, so they
-  // never meet the samples at half nanoseconds or the EN edges at a quarter.
+  // Every clock edge lies on a multiple of 40 ps, which keeps it off the samples
+  // at half nanoseconds and off the EN edges at a quarter.
   real half_period = PERIOD / 2.0;
   bit clock_on = 1'b1;
 
