@@ -211,8 +211,8 @@ every stage. The constraints (`flow/seq/constraint.sdc`) give an 8 ns clock with
 0.1 ns of uncertainty, a 5 % derate on cells and nets both ways, and 1.6 ns of output
 delay on BOOST and READY. EN is asynchronous, so its paths are bounded to 4 ns and
 have no hold check. The block is 143.0 by 143.6 um with a core of 100.8 by 98.3 um,
-and its cells take 1034 um2. Timing is read again on the routed layout, with the
-flow's own extraction at both corners. The power-down figure is the slow library's
+and its cells take 1034 um2. Timing is read again on the routed layout, with the one
+set of nominal parasitics that the flow extracts used at both corners. The power-down figure is the slow library's
 leakage at 125 C with EN and the clock held low, divided by its 1.08 V. The kit has
 no Liberty for fast devices at 125 C, where the transistor part of ipd is highest.
 
