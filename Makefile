@@ -5,7 +5,7 @@ SIGNOFF_FLAGS ?=
 BENCHES := ac stab noise wake eye pd stress overload
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all build seq stim gds selft venv test check typical crossings corners mismatch core plots datasheet model sweeps clean
+.PHONY: all build seq stim gds selft venv test check typical crossings corners mismatch core plots datasheet sequencer model sweeps clean
 
 all: build
 
@@ -130,6 +130,10 @@ plots: build venv
 RUN ?= make check
 datasheet:
 	$(PYTHON) tools/datasheet_table.py build/signoff --run "$(RUN)" --out doc/datasheet_table.rst
+
+# reset test and bench in Icarus, then the OpenROAD flow
+sequencer:
+	signoff sim $(CONFIG) seq seq_flow -j 2
 
 model sweeps:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
