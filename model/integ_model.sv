@@ -17,10 +17,11 @@ module integ_model #(
 
   localparam real AIN = 1.0 - $exp(-STEP / INTEG_TAU_IN);
 
-  // drive is the injection source's gate below the rail, VDDSW - VO
-  real drive = INTEG_DRIVE_PRESET;
+  // VO is held on the Miller capacitor against ground, and the injection source
+  // sees it as a gate drive below the rail, so a rail still rising adds injection.
+  real held = 0.0;
   real sensed = 0.0;
-  real charge, injection;
+  real charge, drive, injection;
 
   always @(tick) begin
     sensed = sensed + AIN * (vdata - vref - sensed);
@@ -35,13 +36,16 @@ module integ_model #(
     end
 
     // a positive offset raises VO and cuts the injection
-    // The loop is held at its preset until the rail is nearly up, because the
-    // source and the sink only run from there.
+    // The loop waits at its preset drive until the rail is nearly up, because
+    // the injection source and the standing sink only run from there.
     if (vddsw < INTEG_VDDSW_ON) begin
+      held = INTEG_VDDSW_ON - INTEG_DRIVE_PRESET;
       drive = INTEG_DRIVE_PRESET;
       injection = 0.0;
     end else begin
-      drive = drive - charge * STEP / INTEG_C;
+      held = held + charge * STEP / INTEG_C;
+      held = `clip(held, vddsw - INTEG_DRIVE_MAX, vddsw - INTEG_DRIVE_MIN);
+      drive = vddsw - held - INTEG_RZ * charge;
       drive = `clip(drive, INTEG_DRIVE_MIN, INTEG_DRIVE_MAX);
       injection = INJ_GM * (drive - INJ_DRIVE_ZERO);
       injection = `clip(injection, INJ_MIN, INJ_MAX);
