@@ -125,8 +125,8 @@ def edges(times, values, sent, centre, ui, grid=101):
     for bit in changes:
         before = centre + bit * ui
         boundary = before + 0.5 * ui
-        keep = (times > before) & (times < before + ui)
-        window_times = np.concatenate(([before], times[keep], [before + ui]))
+        inside = slice(np.searchsorted(times, before, "right"), np.searchsorted(times, before + ui, "left"))
+        window_times = np.concatenate(([before], times[inside], [before + ui]))
         window_values = np.interp(window_times, times, values)
         upward = bool(sent[bit + 1])
         level = window_values if upward else -window_values

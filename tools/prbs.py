@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-TAPS = {7: (7, 6), 9: (9, 5), 15: (15, 14)}
+TAPS = {7: (7, 6), 9: (9, 5), 15: (15, 14), 31: (31, 28)}
 
 
 def prbs(order, count=None):
