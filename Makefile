@@ -5,11 +5,11 @@ SIGNOFF_FLAGS ?=
 BENCHES := ac stab noise wake eye pd stress overload
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all build seq stim gds selft venv test check typical crossings corners mismatch core model sweeps clean
+.PHONY: all build seq stim gds selft venv test check typical crossings corners mismatch core model model-build sweeps clean
 
 all: build
 
-build: seq stim gds
+build: seq stim gds model-build
 
 seq: build/seq/seq.vvp
 
@@ -112,9 +112,34 @@ core: build selft
 	$(LAYOUT_PYTHON) layout/plot.py build/core/core.gds doc/plots/core.png
 	signoff run $(SIGNOFF_FLAGS) signoff/core.toml
 
-model sweeps:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# real-number model at the typical corner, from the committed parameter file
+MODEL_SOURCES := model/rx_model.sv model/bias_model.sv model/tia_model.sv model/integ_model.sv \
+  model/lim_model.sv rtl/seq.sv
+MODEL_BENCHES := model/wake_tb.sv model/pattern_tb.sv
+
+model-build: build/model/tt/wake_tb.vvp build/model/tt/pattern_tb.vvp
+
+build/model/tt/params.svh: model/params_tt.svh
+	mkdir -p $(@D)
+	cp $< $@
+
+# iverilog has no -Werror, so any message it prints fails the build
+build/model/tt/%.vvp: model/%.sv $(MODEL_SOURCES) model/model.svh build/model/tt/params.svh
+	iverilog -g2012 -Wall -I build/model/tt -I model -s $* -o $@.tmp $(MODEL_SOURCES) $< > $@.log 2>&1 \
+	  && [ ! -s $@.log ] || { cat $@.log >&2; rm -f $@.tmp $@; exit 1; }
+	mv -f $@.tmp $@
+
+# the model bench at tt, whose fitted parameters become the committed file
+MODEL_RUN := build/model/bench
+
+model: build venv
+	rm -rf $(MODEL_RUN)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_RUN)
+	cp $(MODEL_RUN)/spec/model/tt/model/params.svh model/params_tt.svh
+
+# long records on the model at tt, outside CI: doc/sweeps.rst and its plots
+sweeps: model-build venv
+	$(VENV)/bin/python3 tools/model_sweeps.py --params build/model/tt --out build/sweeps
 
 clean:
 	rm -rf build

@@ -152,6 +152,17 @@ if $same = 0
 end
 let injection = i(vinj)
 wrdata sweep_high.txt v(vddsw) v(xinteg.vo) injection
+
+* the tail bias against the reference current
+alter iin dc = 20u
+set before = $curplot
+dc irefset 40u 60u 5u
+strcmp same $curplot $before
+if $same = 0
+  echo "error: no dc sweep of the reference"
+  quit 1
+end
+wrdata sweep_reference.txt v(vbn)
 echo "model_blocks done"
 .endc
 .end

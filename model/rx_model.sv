@@ -34,7 +34,7 @@ module rx_model (
   );
 
   integ_model #(.STEP(STEP)) integ (
-    .tick(tick), .boost(boost), .vddsw(vddsw), .vdata(vdata), .vref(vref), .vo(vo), .iinj(iinj)
+    .tick(tick), .boost(boost), .vddsw(vddsw), .vbn(vbn), .vdata(vdata), .vref(vref), .vo(vo), .iinj(iinj)
   );
 
   // VREF on the positive input, so light drives OUTP high

@@ -31,12 +31,16 @@ PRINTED = [
     ("BIAS_VDDSW", "bias_vddsw_v", 1.0),
     ("BIAS_RAIL_DELAY", "bias_rail_delay_ns", 1e9),
     ("BIAS_RAIL_RISE", "bias_rail_rise_ns", 1e9),
+    ("BIAS_KICK_AT", "bias_kick_at_ns", 1e9),
+    ("BIAS_KICK", "bias_kick_mv", 1e3),
+    ("BIAS_KICK_TAU", "bias_kick_tau_ns", 1e9),
     ("TIA_VDARK", "tia_vdark_v", 1.0),
     ("TIA_RT", "tia_rt_kohm", 1e-3),
     ("TIA_TAU1", "tia_tau1_ps", 1e12),
     ("TIA_TAU2", "tia_tau2_ps", 1e12),
     ("TIA_TAU_REF", "tia_tau_ref_ns", 1e9),
     ("INTEG_C", "integ_c_pf", 1e12),
+    ("INTEG_VBN_TH", "integ_vbn_th_v", 1.0),
     ("INTEG_GM_BOOST", "integ_gm_boost_ua_per_v", 1e6),
     ("INTEG_GM_NARROW", "integ_gm_narrow_ua_per_v", 1e6),
     ("INTEG_I_BOOST", "integ_i_boost_ua", 1e6),
@@ -69,13 +73,13 @@ class FitError(Exception):
 
 # ---- records
 
-def columns(path, count):
-    """The value columns of an ngspice wrdata file holding count vectors."""
+def columns(path, count, rows=10):
+    """The value columns of an ngspice wrdata file holding count vectors, at least rows long."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise FitError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 2 * count or data.shape[0] < 10:
+    if data.shape[1] != 2 * count or data.shape[0] < rows:
         raise FitError(f"{path}: expected {count} vectors, got {data.shape[1]} columns")
     if not np.all(np.isfinite(data)):
         raise FitError(f"{path}: a value is not finite")
@@ -139,14 +143,26 @@ def crossing(times, values, level, after=None, rising=True):
     return times[index] + fraction * (times[index + 1] - times[index])
 
 
+def kick(times, values, final, enable, within=1e-6):
+    """Instant after enable, height above final and decay time of a bias line's overshoot."""
+    window = np.nonzero((times > enable) & (times < enable + within))[0]
+    peak = window[np.argmax(values[window])]
+    height = values[peak] - final
+    if height <= 0:
+        return times[peak] - enable, 0.0, 1e-9
+    decay = crossing(times, values, final + height / math.e, times[peak], rising=False)
+    return times[peak] - enable, height, decay - times[peak]
+
+
 def edge(times, values, final, enable):
-    """Half-way instant after enable and the 10 to 90 % time stretched to a full ramp."""
-    low = crossing(times, values, 0.1 * final, enable)
+    """Half-way instant after enable and the 50 to 90 % time stretched to a full ramp.
+
+    The ramp passes through the 90 % point, where the integrator starts, and not
+    through the slow start of an S-shaped edge.
+    """
     half = crossing(times, values, 0.5 * final, enable)
-    high = crossing(times, values, 0.9 * final, enable)
-    if not low < half < high:
-        raise FitError("edge out of order")
-    return half - enable, (high - low) / 0.8
+    high = crossing(times, values, 0.9 * final, half)
+    return half - enable, (high - half) / 0.4
 
 
 def two_poles(freq, magnitude, low, high):
@@ -178,40 +194,55 @@ def corner_frequency(freq, magnitude, reference):
     return crossing(freq, magnitude, level, reference, rising=False)
 
 
-def loop_step(params, times, offsets, grids, step=100e-12, floor=0.5e-3):
-    """Current limit, nulling resistor and input pole of the boost loop that best follow a light step.
+def loop_step(params, records, grids, step=100e-12, floor=0.5e-3):
+    """Current limit, nulling resistor and input pole of the boost loop that best follow light steps.
 
     The loop of the model (TIA, VREF filter, integrator with its input pole,
     current limit, capacitor and nulling resistor, injection) is simulated for
-    every point of the three grids at once, from balance after a step down of
-    the light, and compared with the transistors' offset from its value before
-    the step on a log scale above floor, so that the tail, which sets the
-    settling time, weighs as much as the slewing. Returns the best point and
-    its RMS error in that scale.
+    every point of the three grids at once, from balance after each step of the
+    light, and compared with the transistors' offset from its value before the
+    step on a log scale above floor, so that the tail, which sets the settling
+    time, weighs as much as the slewing. Each record is a pair of times and
+    offsets. Returns the best point and its RMS error in that scale.
     """
     limit, rz, tau = np.meshgrid(*grids, indexing="ij")
     gm, capacitor = params["INTEG_GM_BOOST"], params["INTEG_C"]
     injection_gm, rt = params["INJ_GM"], params["TIA_RT"]
     reference = 1.0 - math.exp(-step / params["TIA_TAU_REF"])
     sensing = 1.0 - np.exp(-step / tau)
-    light = offsets[0] / rt
-    vref = np.zeros_like(rz)
-    sensed = np.zeros_like(rz)
-    held = np.zeros_like(rz)
-    injection = np.zeros_like(rz)
-    grid = np.arange(times[0], times[-1], step)
     error = np.zeros_like(rz)
-    target = np.interp(grid, times, offsets)
-    for index in range(grid.size):
-        vref = vref + reference * (-rt * injection - vref)
-        offset = rt * light - vref
-        error += (np.log(np.abs(offset) + floor) - math.log(abs(target[index]) + floor)) ** 2
-        sensed = sensed + sensing * (offset - sensed)
-        current = np.clip(gm * sensed, -limit, limit)
-        held = held - current * step / capacitor
-        injection = injection_gm * (held - rz * current)
+    samples = 0
+    for times, offsets in records:
+        light = offsets[0] / rt
+        vref = np.zeros_like(rz)
+        sensed = np.zeros_like(rz)
+        held = np.zeros_like(rz)
+        injection = np.zeros_like(rz)
+        grid = np.arange(times[0], times[-1], step)
+        target = np.interp(grid, times, offsets)
+        samples += grid.size
+        for index in range(grid.size):
+            vref = vref + reference * (-rt * injection - vref)
+            offset = rt * light - vref
+            error += (np.log(np.abs(offset) + floor) - math.log(abs(target[index]) + floor)) ** 2
+            sensed = sensed + sensing * (offset - sensed)
+            current = np.clip(gm * sensed, -limit, limit)
+            held = held - current * step / capacitor
+            injection = injection_gm * (held - rz * current)
     best = np.unravel_index(np.argmin(error), error.shape)
-    return tuple(grid_[index] for grid_, index in zip(grids, best)) + (math.sqrt(error[best] / grid.size),)
+    return tuple(grid_[index] for grid_, index in zip(grids, best)) + (math.sqrt(error[best] / samples),)
+
+
+def step_record(times, offset, at):
+    """Offset from its value just before a light step at `at`, until it has come
+    within half the settling band, because the slower drift after that would
+    outweigh the tail."""
+    before = np.interp(at - 1e-9, times, offset)
+    moving = np.nonzero((times > at + 1e-9) & (times < at + 0.3e-6) & (np.abs(offset - before) > 0.5e-3))[0]
+    if moving.size == 0:
+        raise FitError(f"the light step at {at * 1e6:g} us does not move the offset")
+    span = (times >= at + 1e-9) & (times <= times[moving[-1]] + 10e-9)
+    return times[span], offset[span] - before
 
 
 def fit(folder):
@@ -231,6 +262,14 @@ def fit(folder):
     params["BIAS_VDDSW"] = typical["vddsw"]
     params["BIAS_VBN_DELAY"], params["BIAS_VBN_RISE"] = edge(times, vbn, typical["vbn"], ENABLE)
     params["BIAS_RAIL_DELAY"], params["BIAS_RAIL_RISE"] = edge(times, vddsw, typical["vddsw"], ENABLE)
+    params["BIAS_KICK_AT"], params["BIAS_KICK"], params["BIAS_KICK_TAU"] = kick(times, vbn, typical["vbn"], ENABLE)
+
+    # tail threshold from the square law over the reference sweep
+    reference, (bias,) = columns(os.path.join(folder, "sweep_reference.txt"), 1, rows=5)
+    slope, intercept = np.polyfit(bias, np.sqrt(reference), 1)
+    params["INTEG_VBN_TH"] = -intercept / slope
+    if not 0.0 < params["INTEG_VBN_TH"] < typical["vbn"]:
+        raise FitError(f"tail threshold of {params['INTEG_VBN_TH']:.3f} V outside 0 V to VBN")
 
     # TIA levels from the three light levels, poles from the ac runs
     light = np.array([5e-6, 20e-6, 60e-6])
@@ -269,17 +308,11 @@ def fit(folder):
     late = (times > 2.95e-6) & (times < 3.1e-6)
     params["INTEG_I_NARROW"] = params["INTEG_C"] * abs(np.polyfit(times[late], vo[late], 1)[0])
 
-    # boost slewing, nulling resistor and input pole from the boost loop's step down at 1.4 us
-    # The record is fitted until the offset has come within half the settling
-    # band, because the slower drift after that would outweigh the tail.
-    before = np.interp(1.399e-6, times, offset)
-    moving = np.nonzero((times > 1.401e-6) & (times < 1.7e-6) & (np.abs(offset - before) > 0.5e-3))[0]
-    if moving.size == 0:
-        raise FitError("the light step at 1.4 us does not move the offset")
-    span = (times >= 1.401e-6) & (times <= times[moving[-1]] + 10e-9)
+    # boost slewing, nulling resistor and input pole from the boost loop's steps up at 1 us and down at 1.4 us
     grids = (np.linspace(10e-6, 80e-6, 15), np.linspace(0.0, 12e3, 25), np.logspace(-9.5, -7.5, 21))
+    records = [step_record(times, offset, 1.0e-6), step_record(times, offset, 1.4e-6)]
     (params["INTEG_I_BOOST"], params["INTEG_RZ"], params["INTEG_TAU_IN"],
-     params["LOOP_STEP_RESIDUAL"]) = loop_step(params, times[span], offset[span] - before, grids)
+     params["LOOP_STEP_RESIDUAL"]) = loop_step(params, records, grids)
 
     # loop start: the capacitor's gate drive once the rail is at 90 %
     params["INTEG_VDDSW_ON"] = 0.9 * typical["vddsw"]

@@ -92,14 +92,14 @@ def main(argv=None):
     date = datetime.date.today().isoformat()
     caption = f"make sweeps, model at tt, {date}"
 
-    work = []
+    # the longest record first, so that the short ones share the other job
+    work = [("prbs31", 0, prbs(31, PRBS31_BITS), 20e-6, 10e-6, 100)]
     for amplitude in AMPLITUDES:
         work.append(("amplitude", amplitude, prbs(15), 20e-6, amplitude * 1e-6, 50))
     for average in AVERAGES:
         work.append(("average", average, prbs(15), average * 1e-6, 10e-6, 50))
     for length in RUNS:
         work.append(("cid", length, identical_digits(length), 20e-6, 10e-6, 50))
-    work.append(("prbs31", 0, prbs(31, PRBS31_BITS), 20e-6, 10e-6, 100))
 
     def run(item):
         name, x, bits, average, amplitude, sample = item
