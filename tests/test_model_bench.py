@@ -65,3 +65,20 @@ def test_columns_reject_a_short_or_garbled_record(tmp_path):
         model_bench.columns(str(path), 2)
     with pytest.raises(model_bench.FitError):
         model_bench.columns(str(tmp_path / "missing.txt"), 2)
+
+
+def test_kick_of_a_decaying_overshoot():
+    times = np.linspace(0.0, 1e-6, 10001)
+    final = 0.83
+    values = np.where(times < 250e-9, final * np.clip((times - 100e-9) / 40e-9, 0, 1),
+                      final + 0.07 * np.exp(-(times - 250e-9) / 40e-9))
+    at, height, decay = model_bench.kick(times, values, final, 100e-9)
+    assert at == pytest.approx(150e-9, abs=0.2e-9)
+    assert height == pytest.approx(0.07, abs=1e-4)
+    assert decay == pytest.approx(40e-9, abs=0.5e-9)
+
+
+def test_no_kick_without_overshoot():
+    times = np.linspace(0.0, 1e-6, 1001)
+    values = 0.83 * np.clip((times - 100e-9) / 40e-9, 0, 1)
+    assert model_bench.kick(times, values, 0.83, 100e-9)[1] == 0.0
