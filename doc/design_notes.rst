@@ -1792,3 +1792,107 @@ CI time
    same run costs about 1.5 times the CPU time it takes on a quiet machine (a
    300 ns stress piece at tt took 31 s beside one other run and 46 to 49 s
    beside five copies of itself). The row ``ci-time`` stays open.
+
+Real-number model
+-----------------
+
+The model in ``model/`` has one module a block on a common step of 20 ps, and
+``tools/model_bench.py`` fits its parameters at each corner from the block runs of
+``benches/model_blocks.sp`` (ramped power-up with light steps, operating points,
+ac runs and dc sweeps, all from the warm start). The entries below were met on
+2026-12-21 while it was built. Runs named ``probe`` were scratch copies of the
+model bench's decks, simulated with ngspice directly, and are not kept.
+
+Icarus time per step
+   The first cut stepped every block at 10 ps through package functions and took
+   46 s of Icarus for the 5.2 us wake-up. A real-valued statement costs about a
+   microsecond in vvp and a function call several. The blocks now step at 20 ps,
+   clip through a macro and take their filter gains as constants, and the
+   wake-up takes 6 to 8 s.
+
+Boost loop slower in its steps than in ac
+   At tt the ac run gave a boost crossover near 6 MHz, a closed-loop time
+   constant of 26 ns, while the offset of the wake-up decayed with about 40 ns.
+   A probe that saved the integrator's nodes through a light step showed the
+   cause. The 4 kOhm nulling resistor in series with the 9 pF Miller capacitor
+   carries the integrator's current, so the gate drive of the injection source
+   jumps by Rz times that current and gives it back as the offset settles, a
+   doublet near 4.5 MHz with a slow tail. The model's integrator carries the
+   resistor, and its current limit, the resistor and an input pole are fitted to
+   the boost loop's responses to light steps of 20 uA up and down, on a log
+   scale so that the tail weighs as much as the slewing.
+
+Loop faster during the wake-up than in its steps
+   At ss_hot the transistors settled 348 ns after EN, and the model fitted to the
+   settled loop took 442 ns. The header's opening lifts VBN 66 to 73 mV above its
+   final value, and the excess decays with 36 to 49 ns, so every tail runs
+   stronger while the loop settles. The bias model now carries that overshoot,
+   and the integrator scales its gm and current limit by the square law from
+   VBN, with the threshold from a dc sweep of the reference current. The rail's
+   ramp is also drawn through its 50 and 90 % points, because the loop starts at
+   90 % and a 10 to 90 % ramp put that point 15 ns late on the S-shaped edge at
+   ss_hot. Refitted on the records of the probe runs, with the threshold taken
+   as 0.55 V before the sweep was added, these brought ss_hot from 21 to 12.5 %
+   and tt from 10.6 to 9.2 %. A model that held VO rather than the gate
+   drive on the Miller capacitor, so that the rail's last rise adds injection,
+   gave the overshoot that the transistors show at tt but 28 % at ss_hot, and
+   was not kept.
+
+Railed operating points at 125 C
+   The injection's range and the integrator's output limits come from the loop
+   railed by light drawn out of IN (-30 uA) and by 250 uA. An operating point at
+   -30 uA from the warm start failed at ss_hot after gmin and source stepping.
+   Both ends are now reached by dc sweeps from 20 uA, which solve at every
+   corner.
+
+Transistor wake-up in the model bench
+   The wake deck at tt took 9.3 CPU-minutes beside other runs, most of it in the
+   bench clock's edges after READY, which the clock gate no longer passes. The
+   model bench's copy stops the bench clock in a low phase at 1.2 us and fails
+   when READY has not risen by then. At tt it took 5.5 CPU-minutes, and the
+   offset at 5 us was 0.154812 mV in both decks (``signoff sim
+   signoff/cadlightfront.toml wake --corner tt`` and a probe of the model
+   bench's deck, 2026-12-21).
+
+Eye measurement on long records
+   ``tools/eye.py`` took 450 s on one PRBS-15 period of the model, because
+   ``np.interp`` copied the strided columns of the record on every call and each
+   transition masked the whole record. The model's records are now contiguous
+   and each transition's window is found by bisection, which took 4.8 s for the
+   same eye with the same figures.
+
+Wake-up at the cold corners
+   The row model_wake is missed at ss_cold (45.7 %) and ff_cold (40.2 %), where
+   the model settles in 380 and 231 ns and the transistors in 699 and 387 ns
+   (``signoff sim signoff/cadlightfront.toml model -j 2``, 2026-12-21). In the
+   transistors the offset stays near -100 mV for 60 to 100 ns after the loop
+   starts, then swings to +133 to +150 mV before its tail. The block runs'
+   power-up at ss_cold shows why. The gate drive of the injection source falls
+   from 0.93 to 0.47 V while the offset has already turned negative, comes back
+   at about 4 mV/ns, and then jumps by 0.4 V within 20 ns, so the integrator
+   winds up while its second stage is held and overshoots when it lets go. The
+   model's integrator is clipped only at the limits of the dc sweeps and has no
+   such state. Two attempts are recorded: the loop fitted to both light steps
+   with the gate drive held on the capacitor gave 46.4 % at ss_cold, and with the
+   VBN overshoot, the square-law tails and the rail through its 50 and 90 %
+   points 45.7 %. The step fits leave their largest residuals at the cold
+   corners (0.46 and 0.49 on the log scale, against 0.13 to 0.44 elsewhere), so
+   the light steps may carry the same state, and a windup term fitted from them
+   is the next attempt.
+
+Block runs at the cold corners
+   The block runs took 1.3 to 2.8 minutes at tt and the hot corners and 6.2 and
+   8.3 minutes at ss_cold and ff_cold, most of it in the dc sweeps of the light
+   to -30 and 250 uA, which take 51 and 47 points from the warm start. The model
+   bench therefore takes 11 to 14 CPU-minutes at the cold corners against the 6
+   aimed at.
+
+Miller-capacitor fault
+   ``tests/faults/miller_cap_tenth.patch`` draws the integrator's Miller capacitor
+   7.7 um long instead of 77 um, a tenth of its value. On the patched netlist the
+   ac bench gave f_low of 134.5 to 393.7 kHz against the row's 100 kHz at every
+   corner and light level, where the clean netlist gives 18.0 to 67.2 kHz, so the
+   row f_low catches it (``signoff sim signoff/cadlightfront.toml ac`` on a patched
+   copy, 2026-12-21, 7.2 CPU-minutes). The model bench on the same copy at tt
+   printed integ_c_pf = 0.896 against 8.906 and then failed, because the model
+   with that capacitor no longer settles within 1 mV by 5 us.

@@ -167,7 +167,7 @@ def edges(times, values, sent, centre, ui, grid=101):
     }
 
 
-def plot(times, values, start, ui, first, count, delay_ns, path):
+def plot(times, values, start, ui, first, count, delay_ns, path, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -182,6 +182,8 @@ def plot(times, values, start, ui, first, count, delay_ns, path):
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("OUTP - OUTN (mV)")
     axes.grid(alpha=0.3)
+    if title:
+        axes.set_title(title, fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
 

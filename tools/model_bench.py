@@ -446,6 +446,10 @@ def main(argv=None):
 
         params_dir, params = fitted(root, folder, header, cells, corner)
 
+        # the parameters are printed first, so that a failed wake-up still shows them
+        for name, printed, scale in PRINTED:
+            print(f"{printed} = {params[name] * scale:.6g}", flush=True)
+
         # the model's wake-up
         icarus(root, params_dir, params_dir, "wake_tb", ["model/wake_tb.sv"])
         model_times, model_offsets = settle.read_record(os.path.join(params_dir, "wake.txt"))
@@ -467,8 +471,6 @@ def main(argv=None):
     print(f"wake_err_pct = {error:.2f}")
     print(f"settle_model_ns = {model_settle * 1e9:.2f}")
     print(f"settle_transistors_ns = {transistor_settle * 1e9:.2f}")
-    for name, printed, scale in PRINTED:
-        print(f"{printed} = {params[name] * scale:.6g}")
     return 0
 
 

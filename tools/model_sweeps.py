@@ -69,6 +69,7 @@ def sweep_plot(path, label, xs, results, caption):
     errors = axes.twinx()
     errors.plot([x for x, _ in good], [result["bit_errors"] for _, result in good], "s--", color="tab:red")
     errors.set_ylabel("bit errors", color="tab:red")
+    errors.set_ylim(0, max([1] + [result["bit_errors"] for _, result in good]) * 1.1)
     axes.set_title(caption, fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
@@ -135,7 +136,8 @@ def main(argv=None):
                    [["PRBS-31"] + cells(long_result)])
     if "failed" not in long_result:
         plot = os.path.join(args.plots, "eye_prbs31.png")
-        eye.plot(long_result["times"], long_result["values"], START, UI, 0, 2000, long_result["delay_ns"], plot)
+        eye.plot(long_result["times"], long_result["values"], START, UI, 0, 2000, long_result["delay_ns"], plot,
+                 caption)
         lines += ["The plot overlays the first 2000 bits.", "", ".. image:: plots/eye_prbs31.png", ""]
     with open(args.doc, "w") as handle:
         handle.write("\n".join(lines))

@@ -179,20 +179,106 @@ stopped there at 158 ns (design notes, core decks at the cold corners).
 | tia_peaking | at most 1 dB | 0.0095 | 0 | 0 | 0.042 | 0.0228 | 0 |
 | loop_pm | at least 60 deg | 74.78 | 76.61 | 77.48 | 61.65 | 70.54 | 82.51 |
 
+## Real-number model
+
+`model/rx_model.sv` is a timed real-number model of the whole receiver in
+SystemVerilog. It wires one module a block around `rtl/seq.sv` (unchanged, N_BOOST =
+95, N_HOLD = 10), and every block advances on a common step of 20 ps. Currents are in
+amperes and voltages in volts. The parameters come from `params.svh` on the include
+path, so the same sources run at any corner, and `model/params_tt.svh` holds the
+typical corner's, written by the model bench.
+
+| port | direction | type | meaning |
+|---|---|---|---|
+| clk | in | logic | 125 MHz from the testbench |
+| en | in | logic | high is on, low is power-down |
+| iin | in | real | photocurrent into IN, A |
+| boost | out | logic | the sequencer's BOOST, high in boost and power-down |
+| ready | out | logic | READY |
+| vdata, vref | out | real | signal TIA output and VREF, V |
+| outp, outn | out | real | limiter outputs, V |
+
+| module | file | equations | parameters |
+|---|---|---|---|
+| `bias_model` | `model/bias_model.sv` | VBN and VDDSW ramp after EN, VBN overshoot at the header's opening | BIAS_* |
+| `tia_model` | `model/tia_model.sv` | V = VDARK - RT I with two real poles for each TIA, each output following the rail until it reaches its level, one-pole VREF filter | TIA_* |
+| `integ_model` | `model/integ_model.sv` | input pole, clipped gm into the Miller capacitor in boost or narrow, nulling resistor, gate drive between its limits, injection gm (drive - zero) between the sink and the source's limit, tails by the square law from VBN | INTEG_*, INJ_* |
+| `lim_model` | `model/lim_model.sv` | three stages of swing tanh(gain x / swing) with one pole each | LIM_* |
+
+`tools/model_bench.py` is the model bench's command. At its corner it runs
+`benches/model_blocks.sp` on the four cells from signoff's header and netlist, with
+the operating points found from the ramped power-up as the ac deck finds them, and
+fits every parameter:
+
+| parameters | block run |
+|---|---|
+| VBN and VDDSW delays, ramps and the VBN overshoot | power-up with EN at 100 ns |
+| TIA level and transimpedance | operating points at 5, 20 and 60 uA, narrow |
+| TIA poles, VREF filter | ac at IN, and at INJ for the filter |
+| Miller capacitor | the cap_cmim's capacitance at the corner |
+| boost and narrow gm | the integrator's own transfer in the ac runs |
+| boost current limit, nulling resistor, input pole | the boost loop's responses to 20 uA light steps up and down |
+| narrow current limit | VO's slope after a 15 uA step in narrow mode |
+| injection gm and range, output limits | operating points, and dc sweeps of the light to -30 and 250 uA |
+| tail threshold | dc sweep of the reference current |
+| limiter gain, pole, swings | ac through the limiter, stage outputs in the boost step |
+
+It then runs the model's wake-up under a constant 20 uA in Icarus and the
+transistors' wake-up (`benches/model_wake.sp`, the wake bench's deck with the bench
+clock stopped at 1.2 us after READY) to 5.2 us, and measures both with
+`tools/settle.py`. The settling time runs from EN until VDATA - VREF stays within 1 mV
+of its value at 5 us. The bench prints `wake_err_pct`, 100 |t_model - t_transistors| /
+t_transistors, both settling times and every fitted parameter, and exits non-zero when
+a simulation, a fit or a measurement fails.
+
+The model bench at the five corners (`signoff sim signoff/cadlightfront.toml model -j
+2`, 2026-12-21) gave the table below. The row model_wake holds at most 20 %
+at every corner, and it is missed at both cold corners, where the transistors' boost
+loop winds up after the rail opens (design notes, wake-up at the cold corners). The
+row stays in `signoff/pending` with these figures.
+
+| corner | model, ns after EN | transistors, ns after EN | wake_err_pct |
+|---|---|---|---|
+| tt | 324.3 | 358.0 | 9.4 |
+| ss_cold | 379.7 | 699.0 | 45.7, missed |
+| ss_hot | 391.7 | 347.8 | 12.6 |
+| ff_cold | 231.4 | 386.5 | 40.2, missed |
+| ff_hot | 281.5 | 306.6 | 8.2 |
+
+The stretch row model_prbs15 runs the fitted model from power-down on two PRBS-15
+periods of 10 uA pp on 20 uA and measures the second with `tools/eye.py`'s
+measurement. At tt it gave an eye of 1073 mV with no bit error, 0.1 ps of duty-cycle
+distortion and 3.0 ps of peak-to-peak jitter, against 1057 mV from the transistors on
+PRBS-7 (`signoff sim signoff/cadlightfront.toml model_prbs15 --corner tt`, 2026-12-21).
+The model has no noise, so its jitter is intersymbol interference alone. The long
+records of `make sweeps` are in `doc/sweeps.rst`. They took 26 minutes and 43
+CPU-minutes, 20 of them the PRBS-31 segment, and gave no bit error in any record.
+
+The fault `tests/faults/miller_cap_tenth.patch` draws the Miller capacitor at a tenth
+of its value. It is caught by the row f_low, 134.5 to 393.7 kHz on the patched netlist
+against 100 kHz, and the model bench on the patched netlist prints integ_c_pf = 0.896
+against 8.906 (design notes, Miller-capacitor fault).
+
 ## Use
 
     make typical    # whole receiver at tt on PRBS-7, 10 uA pp on 20 uA: eye plot and one table
     make check      # builds from source, runs the tests and signoff run on both configurations
     make core       # draws the core, plots it and runs signoff/core.toml (DRC, LVS, extraction)
     make crossings  # each block's shortest bench at six crossed corners, one table
+    make model      # builds the model and runs the model bench at tt, renewing model/params_tt.svh
+    make sweeps     # long records on the model at tt into doc/sweeps.rst, outside CI
 
 `make typical` makes a virtual environment under `build/venv` with the packages in
 `requirements.txt`, runs its benches side by side and adds the nominal offset at 5 and
 50 uA to its table. `make corners` repeats the benches over the corners, and `make
 mismatch` runs the offset bench and the pair deck over the fixed-seed mismatch run and
-the wake-up over five samples at tt and ss_cold (`signoff/mismatch.toml`). `make model`
-and `make sweeps` are not built yet and say so. CI runs `.ci/run`, which installs the
-Python packages the project imports and calls `make check`.
+the wake-up over five samples at tt and ss_cold (`signoff/mismatch.toml`). `make build`
+compiles the model's wake and pattern testbenches at tt (`build/model/tt`), and any
+message from iverilog fails it. `make sweeps` runs eye opening and bit errors against
+amplitude, average current and runs of identical digits, and a PRBS-31 segment of 10^6
+bits, on the model with `model/params_tt.svh`. It records failures too. CI runs
+`.ci/run`, which installs the Python packages the project imports and calls `make
+check`.
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim code model
 and `ivlng.so`, Icarus Verilog, Python 3 with numpy, pytest and matplotlib, KLayout's
@@ -227,12 +313,20 @@ SIGNOFF OPEN for the receiver, whose open rows are the model and the sequencer's
 SIGNOFF PASS for the core. That is over the 30 minutes and 160 CPU-minutes that CI must
 hold, and `ci-time` stays open (design notes, CI time). A second clean-clone run of
 9ed64bf, which changed only documents and comments, printed the same figures to the last
-digit in 39.7 minutes and 306 CPU-minutes. The real-number model's bench
-at five corners is estimated at about 35 CPU-minutes (block runs of about 1.5
-CPU-minutes and one transistor wake-up of about 5 a corner), the sequencer's bench and
-reset test in Icarus at under 1, and the OpenROAD flow of the sequencer at about 5.
+digit in 39.7 minutes and 306 CPU-minutes.
+
+The model bench was run alone at its five corners, two at a time beside other work
+(2026-12-21, load about 4). It took 24.8 minutes and 44.7 CPU-minutes. At tt and
+ss_hot a corner took 6.4 and 6.5 minutes, 1.3 to 1.5 of them the block runs, 5 the
+transistor wake-up and under 0.2 the fit and Icarus. At ss_cold and ff_cold the block
+runs took 6.2 and 8.3 minutes, most of them in the dc sweeps of the light at -40 C,
+and the corners 11.3 and 13.5, over the 6 CPU-minutes a corner aimed at.
+model_prbs15 took 3.0 CPU-minutes at tt, of which the block runs were 1.5. The
+sequencer's bench and reset test in Icarus are estimated at under 1 CPU-minute and
+the OpenROAD flow of the sequencer at about 5.
 
 ## Documents
 
 `doc/design_review.rst` holds the review of the plan with the run that covers each case.
 `doc/design_notes.rst` keeps each design failure met so far, with its cause and fix.
+`doc/sweeps.rst` holds the long records on the model that `make sweeps` writes.
