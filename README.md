@@ -202,9 +202,10 @@ READY, no clock, a clock that starts with EN high, and a clock 1 % fast and 1 % 
 BOOST and READY are compared with the edge counts above every nanosecond once the
 expected level has held for 1 ns, and their edges are counted in each part, so a
 glitch between samples is caught. The offset VDATA - VREF must be within 2 mV at
-READY and within the wake_offset limit of its value at 5 us. `model/rx_model.sv` is
-not in the tree yet, so the bench runs on `tests/seq/rx_model_stand_in.sv`, which has
-the model's ports and the sequencer alone, and counts the offset check as failed.
+READY and within the wake_offset limit of its value at 5 us. The bench runs on
+`model/rx_model.sv` with the committed typical parameters. Without the model it runs
+on `tests/seq/rx_model_stand_in.sv`, which has the model's ports and the sequencer
+alone, and counts the offset check as failed.
 
 The flow takes `rtl/seq.sv` through the stock OpenROAD flow scripts (ORFS) for
 ihp-sg13g2, with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in
@@ -223,7 +224,7 @@ The figures come from `signoff sim signoff/cadlightfront.toml seq seq_flow -j 2`
 | row | limit | figure | margin |
 |---|---|---|---|
 | seq_reset, unknown outputs after reset | at most 0 | 0 | met |
-| seq_bench, failed checks around the model | at most 0 | 1, the offset check on the stand-in | open |
+| seq_bench, failed checks around the model | at most 0 | 0 (`sh tests/seq/run.sh` on the merged tree, 2026-12-21) | met |
 | seq_route, router, DRC and antenna violations | at most 0 | 0 (0, 0 and 0) | met |
 | seq_slack, worst setup and hold slack | at least 0 ns | 0.103 ns, hold at the fast corner | met |
 | power-down current of the sequencer (printed) | none | 0.054 uA, slow library at 125 C | printed |
@@ -234,7 +235,8 @@ kit's minimal deck without its density rules, because a block has no fill. With 
 the deck reports 15 density and coverage violations, one for each of those rules, which
 the chip's fill must meet. The logic fault (`tests/faults/seq_one_flop_sync.patch`,
 the counter started by the synchroniser's first flop) raised the bench's failures
-from 1 to 185.
+from 1 to 185 on the stand-in, and from 0 to 184 on the model (a patched copy of the
+merged tree, 2026-12-21).
 
 ## Real-number model
 
