@@ -1867,7 +1867,9 @@ CI time
    about 8 s each), and the wake and eye transients and the stability, ac and core
    decks took about 110 in the last CI run. That is over 200 CPU-minutes with every
    saving above. The row ``ci-time`` stays open with the best run, 39.7 minutes and
-   306 CPU-minutes.
+   306 CPU-minutes. With the model bench, the sequencer's benches and flow and the
+   Miller-capacitor fault added, ``.ci/run`` on a clean clone of df78096 took 73.4
+   minutes and 456 CPU-minutes (2026-12-21), with every earlier figure the same.
 
 Signal on VREF through the pairs it drives
    The differential transimpedance at tt dips to 2.54 kOhm near 19 MHz and rises

@@ -85,3 +85,18 @@ def test_missing_configuration_fails():
     done = run("runs", "--config", "nothing.toml")
     assert done.returncode == 1
     assert "no configuration nothing.toml" in done.stderr
+
+
+def test_model_and_logic_rows_name_their_source():
+    spec = {"name": "model_wake", "figure": "model.wake_err_pct", "max": 20, "unit": "%"}
+    cells = datasheet_table.row_cells("case", spec, [("tt", 9.4, "schematic"), ("ss_cold", 45.7, "schematic")], {}, {})
+    assert cells[7] == "model against the schematic" and "not met" in cells[6]
+    spec = {"name": "seq_slack", "figure": "seq_flow.slack_ns", "min": 0, "unit": "ns"}
+    cells = datasheet_table.row_cells("case", spec, [("tt", 0.1026, "configured")], {}, {})
+    assert cells[7] == "RTL through the OpenROAD flow"
+
+
+def test_configured_netlist_of_a_circuit_bench_fails():
+    spec = {"name": "gain", "figure": "ac.gain_kohm", "min": 2.0, "unit": "kOhm"}
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.row_cells("case", spec, [("tt", 3.0, "configured")], {}, {})

@@ -15,11 +15,11 @@ class TableError(Exception):
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
-SOURCES = {"schematic": "schematic", "layout": "extracted core", "model": "model"}
+SOURCES = {"schematic": "schematic", "layout": "extracted core", "model": "model", "configured": ""}
 
-# rows that no netlist gives yet, by the bench that will print them
-PENDING_SOURCES = {
-    "model": "model",
+# benches whose figures come from the model or the logic, whatever netlist signoff names
+BENCH_SOURCES = {
+    "model": "model against the schematic",
     "model_prbs15": "model",
     "seq": "model and RTL in Icarus",
     "seq_flow": "RTL through the OpenROAD flow",
@@ -162,7 +162,7 @@ def row_cells(config, spec, entries, reasons, elsewhere):
             reason = f"measured in the {elsewhere[name]} configuration"
         if reason is None:
             reason = "no value and not in the pending list"
-        source = PENDING_SOURCES.get(bench, "")
+        source = BENCH_SOURCES.get(bench, "")
         return [label, limit_text(low, high, unit), "", "", "", unit, f"pending: {reason}", source, bench]
 
     numbers = [entry[1] for entry in entries]
@@ -175,8 +175,10 @@ def row_cells(config, spec, entries, reasons, elsewhere):
         typical_text = number(typical[0])
     else:
         typical_text = f"{number(typical[0])} to {number(typical[-1])}"
-    sources = sorted({SOURCES[entry[2]] for entry in entries})
     bench = spec["figure"].split(".")[0]
+    sources = [BENCH_SOURCES[bench]] if bench in BENCH_SOURCES else sorted({SOURCES[entry[2]] for entry in entries})
+    if not all(sources):
+        raise TableError(f"{name}: no source for the netlist of bench {bench}")
 
     chosen = worst(entries, low, high)
     if chosen is None:

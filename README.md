@@ -67,7 +67,7 @@ follows 10 cycles later.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of 8a86d47 on 2026-12-21, with an
+The figures come from `.ci/run` on a clean clone of df78096 on 2026-12-21, with an
 empty HOME, over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold,
 ff_hot), unless a row says otherwise. The margin is taken at the worst corner against
 the limit, and the project aims at 20 % where the physics allows it. Rows that are not
@@ -355,51 +355,42 @@ which CI prints.
 
 ## Bench run times
 
-The table gives each bench's runs in `.ci/run` on a clean clone of 8a86d47 on
+The table gives each bench's runs in `.ci/run` on a clean clone of df78096 on
 2026-12-21, summed from each run's start and end, one ngspice thread per run (the
-stress parts run three at a time). The receiver's configuration ran eight runs at once
-and the core's two beside it, so the machine's 8 cores carried a load of 8 to 18, and
+stress parts run three at a time, and a model run's block runs and transistor
+wake-up one after the other). The receiver's configuration ran eight runs at once and
+the core's two beside it, so the machine's 8 cores carried a load of 8 to 18, and
 these sums are higher than the CPU time of the same runs on a quiet machine. The CPU
-column shares out the run's 332 CPU-minutes among the benches by those sums, so the few
-minutes of set-up, tests and layout checks are counted in with them.
+column shares out the run's 456 CPU-minutes among the benches by those sums, so the
+few minutes of set-up, tests, layout checks and planted faults are counted in with
+them.
 
 | bench | runs | core-minutes, start to end | CPU-minutes, shared out | longest run |
 |---|---|---|---|---|
-| stress (three parts a run) | 5 | 187 | 122 | 13.6 min a corner |
-| offset | 200 | 136 | 89 | 1.4 min |
-| wake | 5 | 54 | 35 | 11.4 min |
-| eye | 5 | 40 | 26 | 10.1 min |
-| stab | 5 | 29 | 19 | 9.1 min |
-| ac, overload, pd, noise, tia_loop | 18 | 17 | 11 | 2.3 min |
-| core ac, stab and eye on the extraction | 11 | 47 | 31 | 11.0 min (eye) |
-| core DRC, LVS, extraction and layout fault | 1 | | counted above | 3.5 min (DRC) |
+| stress (three parts a run) | 5 | 283 | 174 | 20.5 min a corner |
+| offset | 200 | 157 | 97 | 1.5 min |
+| wake | 5 | 62 | 38 | 13.3 min |
+| model (block runs, fit, Icarus, transistor wake-up) | 5 | 56 | 35 | 15.2 min (ff_cold) |
+| eye | 5 | 48 | 30 | 13.7 min |
+| stab | 5 | 48 | 29 | 14.8 min |
+| ac, overload, pd, noise, tia_loop | 18 | 18 | 11 | 2.4 min |
+| model_prbs15, seq, seq_flow | 3 | 8 | 5 | 4.3 min (model_prbs15) |
+| core ac, stab and eye on the extraction | 11 | 61 | 37 | 14.4 min (eye) |
+| core DRC, LVS, extraction and layout fault | 1 | | counted above | 1.0 min (DRC) |
 
-`.ci/run` took 44.7 minutes and 332 CPU-minutes (`time bash .ci/run`) and ended with
-SIGNOFF OPEN for the receiver, whose open rows are the model and the sequencer's, and
-SIGNOFF PASS for the core. That is over the 30 minutes and 160 CPU-minutes that CI must
-hold, and `ci-time` stays open (design notes, CI time). A second clean-clone run of
-9ed64bf, which changed only documents and comments, printed the same figures to the last
-digit in 39.7 minutes and 306 CPU-minutes. The real-number model's bench
-at five corners is estimated at about 35 CPU-minutes (block runs of about 1.5
-CPU-minutes and one transistor wake-up of about 5 a corner).
+`.ci/run` took 73.4 minutes and 456 CPU-minutes (`time bash .ci/run`) and ended with
+SIGNOFF OPEN for the receiver, whose one open row is model_wake, and SIGNOFF PASS for
+the core. Every figure that the earlier runs of 8a86d47 and 9ed64bf printed came out
+the same to the last digit. The same tree without the model, the sequencer's benches
+and the Miller-capacitor fault took 39.7 minutes and 306 CPU-minutes (9ed64bf). The
+model bench started late in the run, beside the stress parts, and its cold corners
+took 14 to 15 minutes each, which lengthened the run by more than its own CPU time.
+The run is far over the 30 minutes and 200 CPU-minutes that CI must hold, and
+`ci-time` stays open after three recorded attempts (design notes, CI time).
 
-The sequencer's benches are not in the run above. `signoff sim
-signoff/cadlightfront.toml seq seq_flow -j 2` took 2.7 minutes and 2.8 CPU-minutes on
-2026-12-21. The flow took almost all of it (2.3 CPU-minutes for the stages and 0.3 for
-the two DRC runs and the timing and power report). The reset test and the bench on the
-stand-in take under a second together.
-
-digit in 39.7 minutes and 306 CPU-minutes.
-
-The model bench was run alone at its five corners, two at a time beside other work
-(2026-12-21, load about 4). It took 24.8 minutes and 44.7 CPU-minutes. At tt and
-ss_hot a corner took 6.4 and 6.5 minutes, 1.3 to 1.5 of them the block runs, 5 the
-transistor wake-up and under 0.2 the fit and Icarus. At ss_cold and ff_cold the block
-runs took 6.2 and 8.3 minutes, most of them in the dc sweeps of the light at -40 C,
-and the corners 11.3 and 13.5, over the 6 CPU-minutes a corner aimed at.
-model_prbs15 took 3.0 CPU-minutes at tt, of which the block runs were 1.5. The
-sequencer's bench and reset test in Icarus are estimated at under 1 CPU-minute and
-the OpenROAD flow of the sequencer at about 5.
+The sequencer's flow took 3.0 minutes in the run, almost all of it the OpenROAD stages,
+and the reset test and the bench around the model take about 30 s together. `make
+sweeps` took 26 minutes and 43 CPU-minutes on 2026-12-21 outside CI.
 
 ## Documents
 
