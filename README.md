@@ -327,7 +327,6 @@ against 8.906 (design notes, Miller-capacitor fault).
     make plots      # the datasheet's curves: ac, stab, wake and eye at tt, eye at ff_hot
     make datasheet  # the datasheet's table from the values of the last make check
     make sequencer  # the sequencer's reset test, its bench and its OpenROAD flow
-
     make model      # builds the model and runs the model bench at tt, renewing model/params_tt.svh
     make sweeps     # long records on the model at tt into doc/sweeps.rst, outside CI
 
