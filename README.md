@@ -294,7 +294,8 @@ The model bench at the five corners (`signoff sim signoff/cadlightfront.toml mod
 2`, 2026-12-21) gave the table below. The row model_wake holds at most 20 %
 at every corner, and it is missed at both cold corners, where the transistors' boost
 loop winds up after the rail opens (design notes, wake-up at the cold corners). The
-row stays in `signoff/pending` with these figures.
+row stays in `signoff/pending` with these figures, which the clean-clone CI run of
+df78096 repeated.
 
 | corner | model, ns after EN | transistors, ns after EN | wake_err_pct |
 |---|---|---|---|
