@@ -138,7 +138,6 @@ sequencer:
 # real-number model at the typical corner, from the committed parameter file
 MODEL_SOURCES := model/rx_model.sv model/bias_model.sv model/tia_model.sv model/integ_model.sv \
   model/lim_model.sv rtl/seq.sv
-MODEL_BENCHES := model/wake_tb.sv model/pattern_tb.sv
 
 model-build: build/model/tt/wake_tb.vvp build/model/tt/pattern_tb.vvp
 

@@ -13,10 +13,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import settle  # noqa: E402
-from stress_run import RunError, expand, link_root_files  # noqa: E402
+from stress_run import RunError, expand, link_root_files, ngspice  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-FAILED = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 MODEL_SOURCES = ["model/rx_model.sv", "model/bias_model.sv", "model/tia_model.sv",
                  "model/integ_model.sv", "model/lim_model.sv", "rtl/seq.sv"]
 ENABLE = 100.05e-9
@@ -365,19 +364,6 @@ def compose(deck, folder, root, header, cells, kit=None):
     with open(target, "w") as handle:
         handle.write("\n".join(body + lines[1:]) + "\n")
     return target
-
-
-def ngspice(deck, folder):
-    log = os.path.splitext(deck)[0] + ".log"
-    with open(log, "w") as handle:
-        code = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
-                              stdout=handle, stderr=subprocess.STDOUT).returncode
-    with open(log, errors="replace") as handle:
-        text = handle.read()
-    errors = [line.strip() for line in text.splitlines() if FAILED.search(line)]
-    if code != 0 or errors:
-        raise RunError(f"{os.path.basename(deck)}: {errors[0] if errors else f'exit status {code}'}, see {log}")
-    return text
 
 
 def icarus(root, folder, params_dir, top, extra=(), defines=()):

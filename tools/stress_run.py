@@ -13,7 +13,7 @@ import stress  # noqa: E402
 from netlist import NetlistError  # noqa: E402
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+FAILED = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class RunError(Exception):
@@ -95,16 +95,24 @@ def compose(deck, folder, root, header, cells, kit):
     return target
 
 
-def run_part(deck, folder):
-    """ngspice on one part; None on success, else the reason."""
+def ngspice(deck, folder):
+    """ngspice on one deck in folder, its log beside it; RunError on an error line or exit status."""
     log = os.path.splitext(deck)[0] + ".log"
     with open(log, "w") as handle:
         code = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder,
                               stdout=handle, stderr=subprocess.STDOUT).returncode
     with open(log, errors="replace") as handle:
-        errors = [line.strip() for line in handle if ERROR.match(line)]
+        errors = [line.strip() for line in handle if FAILED.search(line)]
     if code != 0 or errors:
-        return f"{errors[0] if errors else f'exit status {code}'}, see {log}"
+        raise RunError(f"{errors[0] if errors else f'exit status {code}'}, see {log}")
+
+
+def run_part(deck, folder):
+    """ngspice on one part; None on success, else the reason."""
+    try:
+        ngspice(deck, folder)
+    except RunError as error:
+        return str(error)
     return None
 
 

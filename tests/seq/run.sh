@@ -35,7 +35,8 @@ simulate reset unknown_outputs
 # the stand-in, and its offset check counts as failed.
 if [ -f model/rx_model.sv ]; then
   cp model/params_tt.svh "$out/include/params.svh"
-  compile bench -s seq_tb -I "$out/include" -I model tests/seq/seq_tb.sv model/*.sv rtl/seq.sv
+  compile bench -s seq_tb -I "$out/include" -I model tests/seq/seq_tb.sv model/rx_model.sv \
+    model/bias_model.sv model/tia_model.sv model/integ_model.sv model/lim_model.sv rtl/seq.sv
 else
   echo "seq: model/rx_model.sv is absent, the bench runs on tests/seq/rx_model_stand_in.sv"
   compile bench -s seq_tb -DRX_STAND_IN tests/seq/seq_tb.sv tests/seq/rx_model_stand_in.sv rtl/seq.sv
