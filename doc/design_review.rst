@@ -9,7 +9,8 @@ still open are listed in ``signoff/pending``. Results are on the schematic. R1 t
 come from a review of the first cut, and N1 to N4 from a review of the changed
 integrator, which got only the specification and the changed part of the plan and
 worked its cases by hand. R11 to R17 come from a review of the corners work, and
-C1 to C5 from a review of the plan's change that followed it.
+C1 to C5 from a review of the plan's change that followed it. D1 comes from a review
+of the datasheet against the logic and the READY buffer.
 
 .. list-table::
    :header-rows: 1
@@ -387,3 +388,9 @@ C1 to C5 from a review of the plan's change that followed it.
      - ``tests/test_selft.py``; loop_pm at ff_cold, 60 uA, boost: 65.3 degrees on
        signoff's netlist and 65.1 degrees on the project's (scratch copies of the
        stability deck, 2026-12-20).
+   * - D1
+     - EN high at power-up leaves the flops unknown; under 20 fF, READY's buffer
+       can put over 1.3 V on thin oxide.
+     - misleading pins
+     - Pins: EN low until supplies are in range; READY load 20 fF or more.
+     - datasheet text; no bench.

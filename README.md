@@ -183,9 +183,10 @@ stopped there at 158 ns (design notes, core decks at the cold corners).
 ### Sequencer, in Icarus and the kit's OpenROAD flow
 
 `rtl/seq.sv` counts rising edges of the gated 125 MHz clock. EN low clears every
-flop and forces BOOST high and READY low, with or without a clock. After EN rises, a
-two-flop synchroniser releases the counter, BOOST falls on the 98th rising edge and
-READY rises on the 108th (N_BOOST = 95, N_HOLD = 10).
+flop and forces BOOST high and READY low, with or without a clock. EN must be held low
+until VDDA and VDDD are within range, because EN low is the sequencer's only reset.
+After EN rises, a two-flop synchroniser releases the counter, BOOST falls on the 98th
+rising edge and READY rises on the 108th (N_BOOST = 95, N_HOLD = 10).
 
 | test | source | figures |
 |---|---|---|
