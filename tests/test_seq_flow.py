@@ -10,7 +10,36 @@ sys.path.insert(0, os.path.join(HERE, "..", "flow", "seq"))
 import figures  # noqa: E402
 
 
+# KLayout report databases are written here at run time, never committed.
+LYRDB = {"drc.lyrdb": (10, 20, 30), "drc_clean.lyrdb": ()}
+
+
+def lyrdb_text(edges):
+    """A report database on cell seq with one M1.b item at each x in edges (um)."""
+    items = "".join(
+        f"  <item><category>'M1.b'</category><cell>seq</cell>"
+        f"<multiplicity>1</multiplicity><values><value>edge-pair: "
+        f"({x},10;{x},11)/({x}.1,10;{x}.1,11)</value></values></item>\n"
+        for x in edges)
+    return ('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
+            " <description>design rules: sg13g2_minimal | layout cell: seq</description>\n"
+            " <top-cell>seq</top-cell>\n"
+            " <categories><category><name>M1.b</name></category></categories>\n"
+            " <cells><cell><name>seq</name></cell></cells>\n"
+            f" <items>\n{items} </items>\n</report-database>\n")
+
+
+@pytest.fixture(autouse=True)
+def lyrdb_dir(tmp_path_factory):
+    global LYRDB_DIR
+    LYRDB_DIR = tmp_path_factory.mktemp("lyrdb")
+    for name, edges in LYRDB.items():
+        (LYRDB_DIR / name).write_text(lyrdb_text(edges))
+
+
 def case(name):
+    if name in LYRDB:
+        return str(LYRDB_DIR / name)
     return os.path.join(CASES, name)
 
 
