@@ -10,7 +10,8 @@ come from a review of the first cut, and N1 to N4 from a review of the changed
 integrator, which got only the specification and the changed part of the plan and
 worked its cases by hand. R11 to R17 come from a review of the corners work, and
 C1 to C5 from a review of the plan's change that followed it. D1 comes from a review
-of the datasheet against the logic and the READY buffer.
+of the datasheet against the logic and the READY buffer, whose cases were run in
+Icarus and ngspice outside CI rather than worked by hand.
 
 .. list-table::
    :header-rows: 1
