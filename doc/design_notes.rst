@@ -699,6 +699,20 @@ DRC on the MOS strips and caps
    plate. Source and drain straps and the base resistors' links were extended for
    the via endcaps (M2.c1, V2.c1).
 
+Substrate ties of the follower sinks
+   Each TIA's follower sink MF is two nmosHV parts 34 um wide, stacked in one
+   lane of row B. A ptap1 column runs up each side of the stack and a ptap1 strip
+   across its top, joined on Metal1 and tied to VSS. The kit's rule LU.b asks that
+   every part of N+ active outside NWell lie within 20 um of a substrate tie; the
+   kit's deck checks it shape by shape, which a wide device passes while its middle
+   lies farther out. Every part of the core's N+ active lies within 14.8 um of a
+   tie, the largest distance being at the middle of the lower MF part's bottom
+   edge. That figure was taken on 2026-12-24 from the GDS of ``make gds`` by
+   growing every tie by a round disc in KLayout's Python until no N+ active was left
+   outside; the script was run outside the project and is not committed. On the
+   same GDS ``signoff run signoff/core.toml --only drc,lvs`` passed, and so did the
+   kit's ``run_drc.py --table=latchup``.
+
 Coupling in the pair's wiring
    In the first array each row's collector tracks ran 1.1 um from the next row's
    base tracks. The extraction gave 76 fF from CN to BN but 28 fF from CP to BP,

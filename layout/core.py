@@ -498,19 +498,42 @@ for side in (signal, dummy):
         x += width + GAP
     extent[side] = max(extent[side], x)
 
+# The follower sinks are 34 um wide, so ties at their two sides alone leave the middle of
+# their N+ active more than the 20 um of the kit's rule LU.b from a tie. A tie column
+# runs up each side of the stack and a tie strip across its top, joined on Metal1.
+TIE = 0.78
+TIE_SPACE = 0.6
+
+
+def draw_tie_column(side, x, bottom, top):
+    """A ptap1 column of the tap lane at local x, with its VSS stub near the bottom as a single tap has."""
+    place("ptap1", {"w": um(TIE), "l": um(grid(top - bottom))}, side.x(x), (bottom + top) / 2)
+    y_via = bottom + 1.0
+    square("M1", side.x(x), y_via, 0.6)
+    via(side.x(x), y_via, "M1", "M3")
+    router.stub("VSS", "1", "VSS", side.x(x), y_via)
+
+
 # row B: follower sinks, bias mirror and cascode source, with their ties
 for side in (signal, dummy):
     x = 1.5
-    draw_tap("ptap1", side, x + 0.42, y_rowb + 1.0, "1", "VSS")
+    lane_left = x + 0.42
     x += 0.84 + GAP
+    stack = []
     for index in range(MF_PARTS):
         shift = 0.1 * index + 0.05 if index < MF_PARTS - 1 else 0.55
         fractions = {"S": shift, "D": shift + 0.1, "G": shift + 0.2}
-        draw_mos(side, "nmosHV", part["w"], part["l"], part["ng"], x + nmos_width / 2, y_rowb + (MF_PARTS - 1 - index) * STACK,
-                 "1", ("FB", "VBN", "VSS"), fractions)
+        stack.append(draw_mos(side, "nmosHV", part["w"], part["l"], part["ng"], x + nmos_width / 2,
+                              y_rowb + (MF_PARTS - 1 - index) * STACK, "1", ("FB", "VBN", "VSS"), fractions))
     x += nmos_width + GAP
-    draw_tap("ptap1", side, x + 0.42, y_rowb + 1.0, "1", "VSS")
+    lane_right = x + 0.42
     x += 0.84 + GAP
+    y_strip = max(part_box.top for part_box in stack) + TIE_SPACE + TIE / 2
+    for lane in (lane_left, lane_right):
+        draw_tie_column(side, lane, y_rowb + 0.03, y_strip + TIE / 2)
+    strip_left, strip_right = lane_left + TIE / 2 + TIE_SPACE, lane_right - TIE / 2 - TIE_SPACE
+    place("ptap1", {"w": um(grid(strip_right - strip_left)), "l": um(TIE)}, side.x((strip_left + strip_right) / 2), y_strip)
+    box("M1", side.x(lane_left), y_strip - 0.3, side.x(lane_right), y_strip + 0.3)
     middle = {"D": 0.2, "G": 0.5, "S": 0.8}
     mb1 = SIZES["MB1"]
     params = {"w": um(mb1["w"]), "l": um(mb1["l"]), "ng": mb1["ng"]}
