@@ -338,8 +338,9 @@ def draw_cap(side, w, l, x, bottom, band, top_role, bottom_role, up=True):
     return bounds
 
 
-def draw_tap(pcell, side, x, y, band, role, params=None):
-    found, bounds = place(pcell, params or {}, side.x(x), y)
+def draw_tap(pcell, side, x, y, band, role, params=None, centre=None):
+    """A tap centred at (x, centre or y), with its stub to the track from (x, y)."""
+    found, bounds = place(pcell, params or {}, side.x(x), y if centre is None else centre)
     square("M1", side.x(x), y, 0.6)
     via(side.x(x), y, "M1", "M3")
     router.stub(side.net(role), band, role, side.x(x), y)
@@ -498,21 +499,12 @@ for side in (signal, dummy):
         x += width + GAP
     extent[side] = max(extent[side], x)
 
-# The follower sinks are 34 um wide, so ties at their two sides alone leave the middle of
-# their N+ active more than the 20 um of the kit's rule LU.b from a tie. A tie column
-# runs up each side of the stack and a tie strip across its top, joined on Metal1.
+# Every part of the follower sinks' N+ active must lie within 20 um of a substrate tie
+# (the kit's rule LU.b), and the stack is 34 um wide: a ptap1 column runs up each side
+# of it and a ptap1 strip across its top, joined on Metal1, so no part lies more than
+# 15 um from a tie.
 TIE = 0.78
 TIE_SPACE = 0.6
-
-
-def draw_tie_column(side, x, bottom, top):
-    """A ptap1 column of the tap lane at local x, with its VSS stub near the bottom as a single tap has."""
-    place("ptap1", {"w": um(TIE), "l": um(grid(top - bottom))}, side.x(x), (bottom + top) / 2)
-    y_via = bottom + 1.0
-    square("M1", side.x(x), y_via, 0.6)
-    via(side.x(x), y_via, "M1", "M3")
-    router.stub("VSS", "1", "VSS", side.x(x), y_via)
-
 
 # row B: follower sinks, bias mirror and cascode source, with their ties
 for side in (signal, dummy):
@@ -529,8 +521,11 @@ for side in (signal, dummy):
     lane_right = x + 0.42
     x += 0.84 + GAP
     y_strip = max(part_box.top for part_box in stack) + TIE_SPACE + TIE / 2
+    # columns from the row's foot (their pSD edge) to the strip's top
+    height = grid(y_strip + TIE / 2 - y_rowb - 0.03)
     for lane in (lane_left, lane_right):
-        draw_tie_column(side, lane, y_rowb + 0.03, y_strip + TIE / 2)
+        draw_tap("ptap1", side, lane, y_rowb + 1.0, "1", "VSS", {"w": um(TIE), "l": um(height)},
+                 centre=y_rowb + 0.03 + height / 2)
     strip_left, strip_right = lane_left + TIE / 2 + TIE_SPACE, lane_right - TIE / 2 - TIE_SPACE
     place("ptap1", {"w": um(grid(strip_right - strip_left)), "l": um(TIE)}, side.x((strip_left + strip_right) / 2), y_strip)
     box("M1", side.x(lane_left), y_strip - 0.3, side.x(lane_right), y_strip + 0.3)
